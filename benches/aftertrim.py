@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+# =============================================================================
+# aftertrim.py   Trimmed benches of the Hamvari macro
+# =============================================================================
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from hamvari import line, raw, response, thd, trim  # noqa: E402
+
+# -----------------------------------------------------------------------------
+# Conditions
+# -----------------------------------------------------------------------------
+
+TRIM_TEMP    = 27
+TRIM_VDD     = 1.2
+IIN_DC       = 40e-6
+THD_FREQ     = 10e6
+THD_PERIODS  = 10
+NOISE_FREQ   = 10e6
+CODES        = list(range(32))
+
+# DC sanity window of a healthy operating point; a solution outside it is a
+# wrong state of the loop or the reference and fails the run.
+IOUT_WINDOW  = (5e-6, 250e-6)
+VIN_WINDOW   = (0.45, 1.10)
+
+# Gmin stepping and its singular-matrix notes are normal on the way to an
+# operating point; an analysis that gives up says so in these words.
+ERROR_LINE = re.compile(r"^\s*error|\berror:|timestep too small|simulation\(s\) aborted"
+                        r"|could not find|no such vector|not available",
+                        re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Deck text
+# -----------------------------------------------------------------------------
+
+def pin_params(code, ts, tc):
+    names = [f"d{i}" for i in range(5)] + [f"ts{i}" for i in range(4)] \
+        + [f"tc{i}" for i in range(4)]
+    values = [(code >> i) & 1 for i in range(5)] + [(ts >> i) & 1 for i in range(4)] \
+        + [(tc >> i) & 1 for i in range(4)]
+    return dict(zip(names, values))
+
+
+def deck(title, temp, vdd, body, control, code=16, ts=8, tc=8):
+    params = " ".join(f"{k}={v}" for k, v in pin_params(code, ts, tc).items())
+    return "\n".join([
+        f"Hamvari {title}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'cells' / 'hamvari_top.spice'}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param {params}",
+        f".include {ROOT / 'benches' / 'fixture.inc'}",
+        f".include {ROOT / 'benches' / 'pins_dc.inc'}",
+        f".include {ROOT / 'benches' / 'nodeset.inc'}",
+        body,
+        ".control",
+        "set num_threads=1",
+        "option method=gear reltol=1e-4",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+PIN_SOURCES = [f"vpd{i}" for i in range(5)] + [f"vps{i}" for i in range(4)] \
+    + [f"vpc{i}" for i in range(4)]
+
+
+def set_code(code, ts, tc, vdd):
+    """Pin levels by alter, so the circuit is not parsed again."""
+    levels = pin_params(code, ts, tc).values()
+    return "\n".join(f"alter {source} dc = {level * vdd:g}"
+                     for source, level in zip(PIN_SOURCES, levels))
+
+
+def op_check(tag):
+    """DC state of the last analysis, read from the devices.
+
+    The output current is MC2's and the input voltage is VDS of M1 plus
+    VDS of MC1, so the check also works after an ac analysis.
+    """
+    return "\n".join([
+        "let iout_dc = @n.xtop.xcasc.xmc2.nsg13_lv_nmos[ids]",
+        "let vin_dc = @n.xtop.xquad.xm1a.nsg13_lv_nmos[vds]"
+        " + @n.xtop.xcasc.xmc1.nsg13_lv_nmos[vds]",
+        f'echo "result {tag}_iout = $&iout_dc"',
+        f'echo "result {tag}_vin = $&vin_dc"',
+    ])
+
+
+# -----------------------------------------------------------------------------
+# Running ngspice
+# -----------------------------------------------------------------------------
+
+def run(name, text):
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {done.returncode}")
+    for row in log.splitlines():
+        if ERROR_LINE.search(row):
+            raise BenchError(f"{name}: {row.strip()}")
+    results = {}
+    for row in log.splitlines():
+        if row.startswith("result "):
+            key, _, value = row[len("result "):].partition(" = ")
+            try:
+                results[key.strip()] = float(value)
+            except ValueError:
+                raise BenchError(f"{name}: unreadable result line '{row}'")
+    return results
+
+
+def need(results, key, name):
+    if key not in results or not math.isfinite(results[key]):
+        raise BenchError(f"{name}: no value for {key}")
+    return results[key]
+
+
+def check_op(results, tag, name):
+    iout = need(results, f"{tag}_iout", name)
+    vin = need(results, f"{tag}_vin", name)
+    if not IOUT_WINDOW[0] <= abs(iout) <= IOUT_WINDOW[1]:
+        raise BenchError(f"{name}: {tag} output current {iout:.3e} A is no working point")
+    if not VIN_WINDOW[0] <= vin <= VIN_WINDOW[1]:
+        raise BenchError(f"{name}: {tag} input at {vin:.3f} V is no working point")
+
+
+# -----------------------------------------------------------------------------
+# Gain at 1 MHz
+# -----------------------------------------------------------------------------
+
+def gains(name, codes, ts, tc, temp, vdd):
+    steps = []
+    for code in codes:
+        steps += [set_code(code, ts, tc, vdd),
+                  "ac lin 1 1e6 1e6",
+                  "let gain = db(i(VIL))",
+                  f'echo "result gain{code} = $&gain"',
+                  op_check(f"op{code}")]
+    text = deck(name, temp, vdd, f"IIN vtia IN dc {IIN_DC} ac 1", "\n".join(steps),
+                ts=ts, tc=tc)
+    results = run(name, text)
+    out = {}
+    for code in codes:
+        check_op(results, f"op{code}", name)
+        out[code] = need(results, f"gain{code}", name)
+    return out
+
+
+# -----------------------------------------------------------------------------
+# Production trim
+# -----------------------------------------------------------------------------
+
+def production_trim():
+    mid = trim.CODE_MID
+    before = gains("trim_first", [0, 31], mid, mid, TRIM_TEMP, TRIM_VDD)
+    first = trim.solve(before[0], before[31])
+    after = gains("trim_second", [0, 31], first.ts, first.tc, TRIM_TEMP, TRIM_VDD)
+    final = trim.refine(first, (before[0], before[31]), (after[0], after[31]))
+    print(f"trim_ts = {final.ts}")
+    print(f"trim_tc = {final.tc}")
+    print(f"trim_ts_clamped = {int(final.ts_clamped)}")
+    print(f"trim_tc_clamped = {int(final.tc_clamped)}")
+    return final
+
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+
+def corner():
+    return float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+
+
+def bench_gainlaw(codes):
+    temp, vdd = corner()
+    table = gains("gainlaw", CODES, codes.ts, codes.tc, temp, vdd)
+    values = [table[k] for k in CODES]
+    for code in CODES:
+        print(f"gain_code{code:02d}_db = {table[code]:.4f}")
+    print(f"range_db = {line.gain_range(CODES, values):.4f}")
+    print(f"law_error_db = {line.law_error(CODES, values):.4f}")
+
+
+def bench_code16(codes):
+    temp, vdd = corner()
+    table = gains("code16", [16], codes.ts, codes.tc, temp, vdd)
+    print(f"gain_db = {table[16]:.4f}")
+
+
+def bench_ac(codes):
+    temp, vdd = corner()
+    steps = []
+    for code in (31, 0):
+        steps += [set_code(code, codes.ts, codes.tc, vdd),
+                  "save vil#branch",
+                  "ac dec 40 1e5 1e10",
+                  op_check(f"op{code}"),
+                  "set filetype=binary",
+                  f"write ac{code}.raw vil#branch"]
+    text = deck("ac", temp, vdd, f"IIN vtia IN dc {IIN_DC} ac 1", "\n".join(steps),
+                ts=codes.ts, tc=codes.tc)
+    results = run("ac", text)
+    peaks = []
+    for code in (31, 0):
+        check_op(results, f"op{code}", "ac")
+        plot = raw.read(pathlib.Path(os.environ["SIGNOFF_DIR"]) / f"ac{code}.raw")[0]
+        freq, h = plot.data["frequency"], plot.data["i(vil)"]
+        if code == 31:
+            print(f"bandwidth_mhz = {response.bandwidth(freq, h) / 1e6:.2f}")
+        peaks.append(response.peaking(freq, h))
+        print(f"peaking_code{code}_db = {peaks[-1]:.3f}")
+    print(f"peaking_db = {max(peaks):.3f}")
+
+
+def bench_thd(codes):
+    temp, vdd = corner()
+    period = 1.0 / THD_FREQ
+    stop = period * (THD_PERIODS + 10)
+    steps = [set_code(31, codes.ts, codes.tc, vdd), "op", op_check("op31"),
+             "save vil#branch",
+             f"tran {period / 400:.4g} {stop:.4g} 0 {period / 400:.4g}",
+             "set filetype=binary",
+             "write thd.raw vil#branch"]
+    source = f"IIN vtia IN dc {IIN_DC} sin({IIN_DC} {0.2 * IIN_DC} {THD_FREQ})"
+    results = run("thd", deck("thd", temp, vdd, source, "\n".join(steps),
+                              ts=codes.ts, tc=codes.tc))
+    check_op(results, "op31", "thd")
+    plot = raw.read(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "thd.raw")[0]
+    value = thd.thd_dbc(plot.data["time"], plot.data["i(vil)"], THD_FREQ, THD_PERIODS)
+    print(f"thd_dbc = {value:.2f}")
+
+
+def bench_noise(codes):
+    temp, vdd = corner()
+    steps = [set_code(31, codes.ts, codes.tc, vdd), "op", op_check("op31"),
+             f"noise v(OUT) IIN lin 1 {NOISE_FREQ:g} {NOISE_FREQ:g}",
+             "setplot noise1",
+             "let inz = inoise_spectrum[0]",
+             'echo "result inoise = $&inz"']
+    results = run("noise", deck("noise", temp, vdd, f"IIN vtia IN dc {IIN_DC} ac 1",
+                                "\n".join(steps), ts=codes.ts, tc=codes.tc))
+    check_op(results, "op31", "noise")
+    print(f"input_noise_pa = {need(results, 'inoise', 'noise') * 1e12:.3f}")
+
+
+def bench_power(codes):
+    temp, vdd = corner()
+    steps = [set_code(31, codes.ts, codes.tc, vdd), "op", op_check("op31"),
+             "tran 1n 2u",
+             "meas tran ivdd avg i(VDD) from=1u to=2u",
+             'echo "result ivdd = $&ivdd"']
+    results = run("power", deck("power", temp, vdd, f"IIN vtia IN dc {IIN_DC}",
+                                "\n".join(steps), ts=codes.ts, tc=codes.tc))
+    check_op(results, "op31", "power")
+    print(f"power_mw = {-need(results, 'ivdd', 'power') * vdd * 1e3:.4f}")
+
+
+BENCHES = {
+    "gainlaw": bench_gainlaw,
+    "code16":  bench_code16,
+    "ac":      bench_ac,
+    "thd":     bench_thd,
+    "noise":   bench_noise,
+    "power":   bench_power,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: aftertrim.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        codes = production_trim()
+        BENCHES[argv[1]](codes)
+    except (BenchError, raw.RawError, ValueError, KeyError) as failure:
+        print(f"aftertrim: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,17 @@
+* =============================================================================
+* nodeset.inc   Starting point of the Hamvari operating point
+* =============================================================================
+* Values of a typical operating point at code 16.  They are only a start
+* for Newton, but without them the isolated wells of the cascodes and the
+* replica can settle several volts below ground at 105 C, and every code
+* of a sweep needs gmin stepping.
+
+.nodeset v(IN)=0.77 v(xtop.g)=0.41 v(xtop.d1c)=0.32 v(xtop.d2c)=0.36
+.nodeset v(xtop.vmid)=0.63 v(xtop.vcp)=0.63 v(xtop.vcn)=0.63 v(xtop.vref)=0.63
+.nodeset v(xtop.vbn)=0.28 v(xtop.vbc)=0.28 v(xtop.xref.vds0)=0.33
+.nodeset v(xtop.xref.ngate)=0.18 v(xtop.xref.ncasc)=0.38 v(xtop.xref.mid2)=0.25
+.nodeset v(xtop.xref.rtop)=0.06 v(xtop.xota.tail)=0.41 v(xtop.xdac.cga)=0.63
+.nodeset v(xtop.xdac.snb)=0.24
+.nodeset v(xtop.xref.pgate)='vdd-0.39' v(xtop.xdac.pg)='vdd-0.275'
+.nodeset v(xtop.xdac.gp)='vdd-0.274' v(xtop.xdac.gc)='vdd-0.275'
+.nodeset v(xtop.xdac.gb)='vdd-0.35' v(xtop.xota.mirror)='vdd-0.41'

@@ -1,0 +1,37 @@
+* =============================================================================
+* hamvari_cascode.spice   Tuned cascodes, level shift and its sink
+* =============================================================================
+* MC1 and MC2 sit each in its own isolated p-well with the bulk on the
+* source, so the source follows the gate with no body effect.  The well
+* junction to the deep n-well lands on D1 and D2 and is modelled by the
+* kit's isolbox at the planned well size.
+
+.subckt hamvari_cascode IN OUT D1 D2 G VCP VCN VBN VDD VSS
+
+* cascodes
+XMC1  IN  VCN D1 D1 sg13_lv_nmos w=160u l=0.2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u  ; L 0.2 keeps OUT off D2, 10 um fingers
+XMC2  OUT VCP D2 D2 sg13_lv_nmos w=160u l=0.2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u  ; weak inversion at 85 uA for the stack
+XIW1  D1  VDD VSS isolbox w=14u l=18u  ; p-well around 8 fingers of 10 um
+XIW2  D2  VDD VSS isolbox w=14u l=18u
+
+* level shift, IN sits ILS RLS above G
+XRLS1 IN   ls1  VSS rppd w=0.5u l=35u b=0  ; 4 x 18 kOhm, 0.37 V at 5 uA
+XRLS2 ls1  ls2  VSS rppd w=0.5u l=35u b=0
+XRLS3 ls2  ls3  VSS rppd w=0.5u l=35u b=0
+XRLS4 ls3  G    VSS rppd w=0.5u l=35u b=0
+XCLS  IN   G    cap_cmim w=30u l=30u  ; 1.35 pF, keeps G on IN above the RLS pole
+
+* level-shift sink, five PTAT units
+XMLS1 G VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; bias unit
+XMLS2 G VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLS3 G VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLS4 G VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLS5 G VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wiring
+XCW_IN  IN  VSS cparasitic c=15f
+XCW_OUT OUT VSS cparasitic c=15f
+XCW_D1  D1  VSS cparasitic c=8f
+XCW_D2  D2  VSS cparasitic c=8f
+
+.ends hamvari_cascode

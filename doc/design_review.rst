@@ -1,0 +1,116 @@
+=====================
+Hamvari design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit existed, and again by reading the
+plan and the specification a second time.  Each finding that held for the
+plan is kept in the table below, with the answer in the design and the test
+or run that covers it.  Severity is that of the failing case on the plan as
+it was reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Code 31 at 105 C with M1 and M2 at 16 um^2 puts 0.3 to 0.45 pF on
+       the gate node, so the input pole and the -3 dB frequency fall below
+       400 MHz.
+     - serious
+     - M1 and M2 at W L = 5.2 um^2 (eight 10 um units at L = 0.13 um).
+       The core bench measures 93 to 104 fF on G and 113 to 115 fF on IN
+       over the three corners and both temperature ends.
+     - ``core`` bench (``make core``), ``bandwidth`` row at -40 and 105 C
+   * - R2
+     - Code 31 at ss 1.08 V: MC2's body effect, its full current and the
+       DAC compliance overflow the gate stack, so the DAC units leave
+       saturation and the range compresses.
+     - serious
+     - MC1 and MC2 in isolboxes with the bulk on the source, weak-inversion
+       PMOS DAC units, and a VDS0 law of 0.30 V cold to 0.365 V hot.
+     - ``gain_range`` and ``gain_law_error`` rows at ss 1.08 V, -40 and
+       105 C; ``make headroom``
+   * - R3
+     - Code 16 at ss 1.08 V 105 C drifts by the source division, VIN, the
+       supply through MC2 and the TC rounding, giving -0.31 dB before
+       mismatch.
+     - serious
+     - A fixed code-16 skew sized on the measured division, TC centred on
+       mismatch with steps near 0.2 dB, MC length 0.2 um.
+     - ``code16_gain`` over nine supply and temperature points at every
+       corner, ``code16_gain_mismatch``
+   * - R4
+     - The 27 C trim at tt clamps TS at 15 because the gain law was
+       written without the source gain and MC2's VGS growth.
+     - serious
+     - Iu R is set from the measured slope of the real core (dB per volt
+       of VC through the cascodes), with TS centred on it.
+     - every after-trim bench prints ``trim_ts`` and ``trim_tc``;
+       ``gain_range`` at every corner; the trim solver's pytest cases
+   * - R5
+     - The PTAT and constant blend fitted at a fixed VDS loses range at
+       ff 105 C, because alpha falls along the rising VDS0.
+     - moderate
+     - The blend is fitted to the slope measured along the VDS0 law.
+     - ``gain_range`` at -40, 27 and 105 C at every corner
+   * - R6
+     - A start-up time taken from a run that also steps codes can never
+       settle, and a reference held in a false state passes against its
+       own value.
+     - moderate
+     - The tran bench settles at code 16 with no signal and compares the
+       reference current with the same deck's operating point.
+     - ``startup`` row, ramps of 1 and 10 us at every corner
+   * - R7
+     - VGS1 spreads 0.11 V from ss to ff, so VIN leaves the planned window.
+     - moderate
+     - Input window of 0.65 to 0.90 V, with a PTAT level shift that
+       cancels most of VGS1's temperature drift.
+     - ``make headroom`` prints VIN at every corner and at the crossings
+   * - S1
+     - A 2-sigma centre trim adds its VC shift at every code, which the
+       gate-stack and lowest-VDS budgets did not reserve.
+     - serious
+     - The stack is checked with the trim codes loaded, and the project
+       adds mismatch runs of all codes at ss 1.08 V at both temperature
+       ends.
+     - project rows ``gain_law_error_mismatch_ss`` and
+       ``gain_range_mismatch_ss``; ``make headroom``
+   * - S2
+     - A one-pass trim with nominal step sizes leaves up to 0.28 dB at
+       code 16 on a part with a smaller TC step.
+     - serious
+     - The trim measures codes 0 and 31 again with the first-pass codes
+       loaded and corrects TC with the observed step.
+     - the refine case of the trim solver's pytest cases; project row
+       ``code16_gain_mismatch_corners`` at ss and ff
+   * - S3
+     - The code-16 budget counted half of the TC rounding, and the PTAT
+       skew law falls short of the division's drift.
+     - serious
+     - TC steps of about 0.2 dB.  The source division was measured
+       flat over temperature at each process (``division_db`` of the core
+       bench), so the skew is made from the constant current.
+     - ``code16_gain`` and ``code16_gain_mismatch``
+   * - S4
+     - The reference has no constant current, so a PTAT VDS0 drop rises
+       62% over temperature instead of 22%.
+     - serious
+     - hamvari_ref takes the ICONST pin and forms VDS0 from a constant
+       share and a PTAT share.
+     - ``make headroom``; ``gain_range`` at both temperature ends
+   * - S5
+     - The isolated p-well of each cascode adds its junction to the deep
+       n-well on D1 and D2, and no budget lists it.
+     - moderate
+     - The kit's isolbox is instantiated on D1 and D2 at the planned well
+       size (14 um by 10 um), so every schematic run carries it.
+     - ``bandwidth`` and ``core_peaking`` rows

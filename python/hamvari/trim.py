@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------
+# trim.py  two-point production trim of TS and TC
+# ----------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+# ----------------------------------------------------------------------
+# Trim knobs
+# ----------------------------------------------------------------------
+
+CODE_MIN      = 0
+CODE_MAX      = 15
+CODE_MID      = 8       # TS and TC at which the part is first measured
+TS_SPAN       = 40.0    # unit current scales by 1 + (TS - 8) / 40
+GAIN_CODE_MAX = 31
+GAIN_CODE_REF = 16      # code that must sit at 0 dB
+TARGET_RANGE  = 13.0    # dB from code 0 to code 31
+TC_STEP       = 0.21    # nominal dB shift per TC code
+
+# An observed TC step outside this band of the nominal one is taken as a
+# bad measurement, and the nominal step is used instead.
+STEP_PLAUSIBLE = (0.5, 2.0)
+
+
+@dataclass(frozen=True)
+class Trim:
+    """Trim codes, the unrounded solution and whether a code was clamped."""
+
+    ts:         int
+    tc:         int
+    ts_clamped: bool
+    tc_clamped: bool
+    ts_raw:     float
+    tc_raw:     float
+
+
+def line16(g0, g31):
+    """Value at code 16 of the line through the gains at codes 0 and 31."""
+    return g0 + (g31 - g0) * GAIN_CODE_REF / GAIN_CODE_MAX
+
+
+def _code(raw):
+    # Halves round up, never to even, so the result does not depend on
+    # the parity of the code.
+    code = math.floor(raw + 0.5)
+    clamped = min(max(code, CODE_MIN), CODE_MAX)
+    return clamped, clamped != code
+
+
+def _check(*values):
+    for value in values:
+        if not math.isfinite(value):
+            raise ValueError(f"trim input must be finite, got {value}")
+
+
+# ----------------------------------------------------------------------
+# First pass
+# ----------------------------------------------------------------------
+
+def solve(g0, g31, target_range=TARGET_RANGE, tc_step_db=TC_STEP):
+    """Trim codes from the gains in dB at codes 0 and 31, measured with
+    TS = TC = 8.
+
+    TS sets the range and pivots the law about code 16, so its effect on
+    the code 16 level is left out here.
+    """
+    _check(g0, g31, target_range, tc_step_db)
+    measured_range = g31 - g0
+    if measured_range <= 0:
+        raise ValueError(f"gain does not rise from code 0 to code 31 "
+                         f"({g0:.3f} dB to {g31:.3f} dB)")
+    if tc_step_db <= 0:
+        raise ValueError(f"tc_step_db must be positive, got {tc_step_db}")
+
+    ts_raw = CODE_MID + TS_SPAN * (target_range / measured_range - 1.0)
+    tc_raw = CODE_MID - line16(g0, g31) / tc_step_db
+    ts, ts_clamped = _code(ts_raw)
+    tc, tc_clamped = _code(tc_raw)
+    return Trim(ts, tc, ts_clamped, tc_clamped, ts_raw, tc_raw)
+
+
+# ----------------------------------------------------------------------
+# Second pass
+# ----------------------------------------------------------------------
+
+def refine(first, before, after, tc_step_db=TC_STEP):
+    """Correct TC once the first-pass codes have been loaded.
+
+    `before` holds (g0, g31) measured with TS = TC = 8 and `after` holds
+    them again with the codes of `first` loaded. The TC step of the part
+    is taken from the shift of the code 16 level. When TC was left at 8,
+    or the observed step is not plausible, the nominal step is used. TS
+    is kept from the first pass.
+    """
+    _check(*before, *after, tc_step_db)
+    if tc_step_db <= 0:
+        raise ValueError(f"tc_step_db must be positive, got {tc_step_db}")
+    level_before = line16(*before)
+    level_after = line16(*after)
+
+    step = tc_step_db
+    if first.tc != CODE_MID:
+        observed = (level_after - level_before) / (first.tc - CODE_MID)
+        low, high = STEP_PLAUSIBLE
+        if low * tc_step_db <= observed <= high * tc_step_db:
+            step = observed
+
+    tc_raw = first.tc - level_after / step
+    tc, tc_clamped = _code(tc_raw)
+    return Trim(first.ts, tc, first.ts_clamped, tc_clamped,
+                first.ts_raw, tc_raw)

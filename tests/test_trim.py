@@ -1,0 +1,130 @@
+# ----------------------------------------------------------------------
+# test_trim.py  TS and TC trim on a synthetic part
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import pytest
+
+from hamvari import trim
+
+NOMINAL_STEP = 0.21
+CODES        = range(16)
+
+
+@dataclass
+class Part:
+    """Gain law of a part: TS scales the slope about code 16 and TC
+    shifts every code by whole steps."""
+
+    slope:   float                  # dB per code at TS = 8
+    level:   float                  # dB at code 16 with TS = TC = 8
+    tc_step: float = NOMINAL_STEP
+
+    def gain(self, code, ts=8, tc=8):
+        return (self.level + (code - 16) * self.slope * (1 + (ts - 8) / 40)
+                + (tc - 8) * self.tc_step)
+
+    def measure(self, ts=8, tc=8):
+        return self.gain(0, ts, tc), self.gain(31, ts, tc)
+
+    def best_ts(self, target=13.0):
+        return min(CODES, key=lambda ts: abs(
+            self.gain(31, ts) - self.gain(0, ts) - target))
+
+    def best_tc(self):
+        return min(CODES, key=lambda tc: abs(self.gain(16, tc=tc)))
+
+
+# ----------------------------------------------------------------------
+# First pass
+# ----------------------------------------------------------------------
+
+def test_solve_on_a_known_part():
+    part = Part(slope=0.44, level=-0.65)
+    result = trim.solve(*part.measure())
+
+    assert result.ts_raw == pytest.approx(8 + 40 * (13 / (31 * 0.44) - 1))
+    assert result.tc_raw == pytest.approx(8 + 0.65 / NOMINAL_STEP)
+    assert (result.ts, result.tc) == (6, 11)
+    assert (result.ts, result.tc) == (part.best_ts(), part.best_tc())
+    assert not result.ts_clamped and not result.tc_clamped
+
+
+def test_trimmed_part_meets_the_law():
+    part = Part(slope=0.40, level=0.9)
+    result = trim.solve(*part.measure())
+    g0, g31 = part.measure(result.ts, result.tc)
+    assert g31 - g0 == pytest.approx(13.0, abs=0.5 * 12.4 / 40)
+    assert trim.line16(g0, g31) == pytest.approx(0.0, abs=0.5 * NOMINAL_STEP)
+
+
+def test_nine_db_range_clamps_ts():
+    part = Part(slope=9.0 / 31, level=0.0)
+    result = trim.solve(*part.measure())
+    assert result.ts_raw == pytest.approx(8 + 40 * (13 / 9 - 1))
+    assert result.ts == 15
+    assert result.ts_clamped
+    assert result.tc == 8 and not result.tc_clamped
+
+
+@pytest.mark.parametrize("level, code", [(2.5, 0), (-4.0, 15)])
+def test_tc_clamps_at_either_end(level, code):
+    result = trim.solve(*Part(slope=0.42, level=level).measure())
+    assert result.tc == code
+    assert result.tc_clamped
+    assert not result.ts_clamped
+
+
+def test_falling_gain_is_rejected():
+    with pytest.raises(ValueError):
+        trim.solve(6.5, -6.5)
+
+
+# ----------------------------------------------------------------------
+# Second pass
+# ----------------------------------------------------------------------
+
+def test_refine_corrects_a_small_tc_step():
+    part = Part(slope=0.42, level=1.2, tc_step=0.85 * NOMINAL_STEP)
+    first = trim.solve(*part.measure())
+    assert first.tc != part.best_tc()
+
+    second = trim.refine(first, part.measure(),
+                         part.measure(first.ts, first.tc))
+    assert second.tc == part.best_tc() == 1
+    assert second.ts == first.ts
+    assert not second.tc_clamped
+
+
+def test_refine_reports_a_clamp():
+    part = Part(slope=0.42, level=-1.5, tc_step=0.85 * NOMINAL_STEP)
+    first = trim.solve(*part.measure())
+    assert first.tc == 15 and not first.tc_clamped
+
+    second = trim.refine(first, part.measure(),
+                         part.measure(first.ts, first.tc))
+    assert second.tc_raw == pytest.approx(15 + 0.2505 / part.tc_step)
+    assert second.tc == 15
+    assert second.tc_clamped
+
+
+def test_refine_uses_nominal_step_when_tc_stayed_at_8():
+    part = Part(slope=0.42, level=0.02)
+    first = trim.solve(*part.measure())
+    assert first.tc == 8
+
+    drifted = Part(slope=0.42, level=0.3)
+    second = trim.refine(first, part.measure(),
+                         drifted.measure(first.ts, first.tc))
+    assert second.tc_raw == pytest.approx(8 - 0.3 / NOMINAL_STEP)
+    assert second.tc == 7
+
+
+def test_refine_ignores_an_implausible_step():
+    part = Part(slope=0.42, level=1.2)
+    first = trim.solve(*part.measure())
+
+    # TC did not take effect, so the observed step is zero
+    second = trim.refine(first, part.measure(), part.measure())
+    assert second.tc_raw == pytest.approx(first.tc - 1.2 / NOMINAL_STEP)
