@@ -44,6 +44,15 @@ class Netlist:
             text += f"  $ {note}"
         self.lines.append(text)
 
+    def stack(self, name, d, g, s, b, kind, w, l, ng, note=""):
+        """Two parallel branches of two devices in series: the unit's W/L
+        at four times its area."""
+        for branch in "ab":
+            mid = f"{name.lower()}{branch}"
+            self.mos(f"{name}{branch.upper()}1", d, g, mid, b, kind, w, l, ng,
+                     note if branch == "a" else "")
+            self.mos(f"{name}{branch.upper()}2", mid, g, s, b, kind, w, l, ng)
+
     def rule(self, title):
         self.raw()
         self.raw("* " + "-" * 77)
@@ -58,12 +67,24 @@ class Netlist:
 UNIT = (40, 0.5, 8)       # PMOS unit source, 1 uA, W/L 80 for weak inversion
 HALF = (20, 0.5, 4)       # half unit, 0.5 uA
 SUB = (5, 0.5, 1)         # eighth unit, 0.125 uA
-SUBH = (2.5, 0.5, 1)      # sixteenth unit, 62.5 nA
 SWITCH = (2, 0.13, 1)     # PMOS steering switch
+# The constant and PTAT families feed copies whose drains sit near VMID, so
+# they are drawn at L = 1 um: at L = 0.5 um their drain conductance alone
+# moved Iu by 1.5 % over the supply range.
+UNITL = (80, 1, 8)        # PTAT and constant diodes, 1 uA
+HALFL = (40, 1, 4)        # skew and centre-trim half units, 0.5 uA
+SUBHL = (5, 1, 1)         # blend sub, 62.5 nA
 REFN = (2, 2, 1)          # the reference unit sink of VBN and VBC
 SINKH = (1, 2, 1)          # main sink half unit, 0.5 uA, small for a fast sink net
 CASF = (1, 4)             # cascode finger, 0.5 uA, long against DIBL
 REFH = (1, 2, 1)          # half reference unit
+# The current chain into the unit diode is drawn at four times the area of
+# the reference unit and the sink half unit.  Their mismatch, in moderate
+# inversion, changes with temperature as exp(dVT / n UT), so the slope trim
+# at 27 C cannot take it out at -40 and 105 C.  The reference feeds are two
+# by two stacks of the reference unit, because a single 4 um by 4 um device
+# ran 50 % above the 2 um by 2 um diode it copies.
+SINKB = (2, 4, 1)         # blend and trim chain, 0.5 uA
 TSP = (1, 10, 1)          # PMOS slope-trim sub, 12.5 nA
 INVN = (1, 0.13, 1)
 INVP = (2, 0.13, 1)
@@ -120,12 +141,12 @@ def build():
     n.rule("Reference feeds of the PTAT and constant diodes")
     r("* The reference units sit at VDS near VGS because their drain conductance")
     r("* is near 40 %/V, so every one of them is cascoded from CGA.")
-    n.mos("FP", "spp", "VBN", "VSS", "VSS", "n", *REFN, "reference unit, PTAT")
+    n.stack("FP", "spp", "VBN", "VSS", "VSS", "n", *REFN, "reference unit, PTAT")
     n.mos("FPC", "gp", "CGA", "spp", "VSS", "n", *cascode(2))
-    n.mos("PP", "gp", "gp", "VDD", "VDD", "p", *UNIT, "PTAT diode, 1 uA")
-    n.mos("FC", "spc", "VBC", "VSS", "VSS", "n", *REFN, "reference unit, constant")
+    n.mos("PP", "gp", "gp", "VDD", "VDD", "p", *UNITL, "PTAT diode, 1 uA")
+    n.stack("FC", "spc", "VBC", "VSS", "VSS", "n", *REFN, "reference unit, constant")
     n.mos("FCC", "gc", "CGA", "spc", "VSS", "n", *cascode(2))
-    n.mos("PC", "gc", "gc", "VDD", "VDD", "p", *UNIT, "constant diode, 1 uA")
+    n.mos("PC", "gc", "gc", "VDD", "VDD", "p", *UNITL, "constant diode, 1 uA")
 
     n.rule("Cascode gate CGA, VDS of the reference units")
     r("* The start feed has no cascode, so CGA cannot hold the cascoded feeds at")
@@ -146,12 +167,12 @@ def build():
     n.rule(f"Blend, {BLEND_PTAT_SUBS} PTAT and {BLEND_CONST_SUBS} constant subs "
            f"into NB (0.5 uA)")
     for k in range(BLEND_PTAT_SUBS):
-        n.mos(f"BP{k}", "cgt", "gp", "VDD", "VDD", "p", *SUBH)
+        n.mos(f"BP{k}", "cgt", "gp", "VDD", "VDD", "p", *SUBHL)
     for k in range(BLEND_CONST_SUBS):
-        n.mos(f"BC{k}", "cgt", "gc", "VDD", "VDD", "p", *SUBH)
+        n.mos(f"BC{k}", "cgt", "gc", "VDD", "VDD", "p", *SUBHL)
     n.mos("CTR", "cgt", "cgt", "nbg", "VSS", "n", *cascode(1), "replica of MCT")
-    n.mos("NB", "nbg", "nbg", "VSS", "VSS", "n", *SINKH)
-    n.mos("NBC", "stb", "nbg", "VSS", "VSS", "n", *SINKH)
+    n.mos("NB", "nbg", "nbg", "VSS", "VSS", "n", *SINKB)
+    n.mos("NBC", "stb", "nbg", "VSS", "VSS", "n", *SINKB)
     n.mos("CT", "gb", "cgt", "stb", "VSS", "n", *cascode(1))
 
     n.rule(f"Slope trim, {TS_FIXED} fixed and 1, 2, 4, 8 switched subs into NT")
@@ -172,9 +193,9 @@ def build():
     r("* PD runs 16 times the trim current so that the unit gate net recovers")
     r("* within tens of ns from the kick of a code step.")
     n.mos("CNR", "cgn", "cgn", "snt", "VSS", "n", *cascode(1), "replica")
-    n.mos("NT", "snt", "snt", "VSS", "VSS", "n", *SINKH)
+    n.mos("NT", "snt", "snt", "VSS", "VSS", "n", *SINKB)
     for k in range(PD_COPIES):
-        n.mos(f"NTC{k:02d}", "sdp", "snt", "VSS", "VSS", "n", *SINKH)
+        n.mos(f"NTC{k:02d}", "sdp", "snt", "VSS", "VSS", "n", *SINKB)
     n.mos("CDP", "pg", "cgn", "sdp", "VSS", "n", *cascode(PD_COPIES))
     for k in range(PD_COPIES):
         n.mos(f"PD{k:02d}", "pg", "pg", "VDD", "VDD", "p", *HALF,
@@ -216,7 +237,7 @@ def build():
     n.rule(f"Code-16 skew, {SKEW_HALF_UNITS} constant half units in on VCP "
            f"and out of VCN")
     for k in range(SKEW_HALF_UNITS):
-        n.mos(f"K{k}", f"k{k}", "gc", "VDD", "VDD", "p", *HALF)
+        n.mos(f"K{k}", f"k{k}", "gc", "VDD", "VDD", "p", *HALFL)
         n.mos(f"K{k}P", "VCP", "VSS", f"k{k}", "VDD", "p", *SWITCH)
 
     n.rule("Centre trim, It = 0.5 uA, bit k steers 2**k of It")
@@ -224,11 +245,11 @@ def build():
     for bit in range(4):
         for k in range(2 ** bit):
             node = f"c{cell:02d}"
-            n.mos(f"C{cell:02d}", node, "gc", "VDD", "VDD", "p", *HALF)
+            n.mos(f"C{cell:02d}", node, "gc", "VDD", "VDD", "p", *HALFL)
             n.mos(f"C{cell:02d}P", "VCP", f"tc{bit}_b", node, "VDD", "p", *SWITCH)
             n.mos(f"C{cell:02d}N", "VCN", f"tc{bit}_t", node, "VDD", "p", *SWITCH)
             cell += 1
-    n.mos("C15", "c15", "gc", "VDD", "VDD", "p", *HALF, "fixed It to VCN")
+    n.mos("C15", "c15", "gc", "VDD", "VDD", "p", *HALFL, "fixed It to VCN")
     n.mos("C15N", "VCN", "VSS", "c15", "VDD", "p", *SWITCH)
 
     r("* 8 It sinks on each side, plus the skew sink on VCN")

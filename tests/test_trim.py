@@ -128,3 +128,34 @@ def test_refine_ignores_an_implausible_step():
     # TC did not take effect, so the observed step is zero
     second = trim.refine(first, part.measure(), part.measure())
     assert second.tc_raw == pytest.approx(first.tc - 1.2 / NOMINAL_STEP)
+
+
+# ----------------------------------------------------------------------
+# Bowed law
+# ----------------------------------------------------------------------
+
+@dataclass
+class BowedPart(Part):
+    """A concave law that lies `bow` dB above its chord at mid-scale."""
+
+    bow: float = 0.25
+
+    def gain(self, code, ts=8, tc=8):
+        arch = 1 - ((code - 15.5) / 15.5) ** 2
+        return super().gain(code, ts, tc) + self.bow * arch
+
+
+def test_bow_moves_code_16_onto_zero():
+    part = BowedPart(slope=0.42, level=0.6, tc_step=0.9 * NOMINAL_STEP)
+    first = trim.solve(*part.measure(), bow_db=part.bow)
+    second = trim.refine(first, part.measure(), part.measure(first.ts, first.tc),
+                         bow_db=part.bow)
+    assert second.tc == part.best_tc()
+    assert abs(part.gain(16, second.ts, second.tc)) <= 0.5 * part.tc_step
+
+
+def test_trim_without_bow_leaves_code_16_high():
+    part = BowedPart(slope=0.42, level=0.6, tc_step=0.9 * NOMINAL_STEP)
+    first = trim.solve(*part.measure())
+    second = trim.refine(first, part.measure(), part.measure(first.ts, first.tc))
+    assert part.gain(16, second.ts, second.tc) > 0.5 * part.tc_step

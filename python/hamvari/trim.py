@@ -40,6 +40,15 @@ def line16(g0, g31):
     return g0 + (g31 - g0) * GAIN_CODE_REF / GAIN_CODE_MAX
 
 
+def level16(g0, g31, bow_db=0.0):
+    """Expected gain at code 16: the chord's value plus the law's bow.
+
+    A concave law puts code 16 above the chord through codes 0 and 31;
+    bow_db is that height, characterised on the design at the trim point.
+    """
+    return line16(g0, g31) + bow_db
+
+
 def _code(raw):
     # Halves round up, never to even, so the result does not depend on
     # the parity of the code.
@@ -58,14 +67,14 @@ def _check(*values):
 # First pass
 # ----------------------------------------------------------------------
 
-def solve(g0, g31, target_range=TARGET_RANGE, tc_step_db=TC_STEP):
+def solve(g0, g31, target_range=TARGET_RANGE, tc_step_db=TC_STEP, bow_db=0.0):
     """Trim codes from the gains in dB at codes 0 and 31, measured with
     TS = TC = 8.
 
     TS sets the range and pivots the law about code 16, so its effect on
     the code 16 level is left out here.
     """
-    _check(g0, g31, target_range, tc_step_db)
+    _check(g0, g31, target_range, tc_step_db, bow_db)
     measured_range = g31 - g0
     if measured_range <= 0:
         raise ValueError(f"gain does not rise from code 0 to code 31 "
@@ -74,7 +83,7 @@ def solve(g0, g31, target_range=TARGET_RANGE, tc_step_db=TC_STEP):
         raise ValueError(f"tc_step_db must be positive, got {tc_step_db}")
 
     ts_raw = CODE_MID + TS_SPAN * (target_range / measured_range - 1.0)
-    tc_raw = CODE_MID - line16(g0, g31) / tc_step_db
+    tc_raw = CODE_MID - level16(g0, g31, bow_db) / tc_step_db
     ts, ts_clamped = _code(ts_raw)
     tc, tc_clamped = _code(tc_raw)
     return Trim(ts, tc, ts_clamped, tc_clamped, ts_raw, tc_raw)
@@ -84,7 +93,7 @@ def solve(g0, g31, target_range=TARGET_RANGE, tc_step_db=TC_STEP):
 # Second pass
 # ----------------------------------------------------------------------
 
-def refine(first, before, after, tc_step_db=TC_STEP):
+def refine(first, before, after, tc_step_db=TC_STEP, bow_db=0.0):
     """Correct TC once the first-pass codes have been loaded.
 
     `before` holds (g0, g31) measured with TS = TC = 8 and `after` holds
@@ -93,11 +102,11 @@ def refine(first, before, after, tc_step_db=TC_STEP):
     or the observed step is not plausible, the nominal step is used. TS
     is kept from the first pass.
     """
-    _check(*before, *after, tc_step_db)
+    _check(*before, *after, tc_step_db, bow_db)
     if tc_step_db <= 0:
         raise ValueError(f"tc_step_db must be positive, got {tc_step_db}")
-    level_before = line16(*before)
-    level_after = line16(*after)
+    level_before = level16(*before, bow_db)
+    level_after = level16(*after, bow_db)
 
     step = tc_step_db
     if first.tc != CODE_MID:
