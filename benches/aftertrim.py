@@ -27,6 +27,12 @@ THD_PERIODS  = 10
 NOISE_FREQ   = 10e6
 CODES        = list(range(32))
 
+# Height of code 16 above the chord through codes 0 and 31 at the trim
+# point.  The trimmed gain-law runs at tt, 27 C and 1.2 V put code 16 at
+# 0.08 to 0.24 dB above the chord over five mismatch samples and the
+# nominal part; the trim aims the chord this far below 0 dB.
+BOW_DB       = 0.18
+
 # DC sanity window of a healthy operating point; a solution outside it is a
 # wrong state of the loop or the reference and fails the run.
 IOUT_WINDOW  = (5e-6, 250e-6)
@@ -177,9 +183,10 @@ def gains(name, codes, ts, tc, temp, vdd):
 def production_trim():
     mid = trim.CODE_MID
     before = gains("trim_first", [0, 31], mid, mid, TRIM_TEMP, TRIM_VDD)
-    first = trim.solve(before[0], before[31])
+    first = trim.solve(before[0], before[31], bow_db=BOW_DB)
     after = gains("trim_second", [0, 31], first.ts, first.tc, TRIM_TEMP, TRIM_VDD)
-    final = trim.refine(first, (before[0], before[31]), (after[0], after[31]))
+    final = trim.refine(first, (before[0], before[31]), (after[0], after[31]),
+                        bow_db=BOW_DB)
     print(f"trim_ts = {final.ts}")
     print(f"trim_tc = {final.tc}")
     print(f"trim_ts_clamped = {int(final.ts_clamped)}")

@@ -93,9 +93,10 @@ INVP = (2, 0.13, 1)
 # diode, 1 PTAT and 7 constant, fitted to the slope of the core along VDS0
 BLEND_PTAT_SUBS = 1
 BLEND_CONST_SUBS = 7
-# skew: constant half units into VCP and half reference sinks on VCN, sized
-# on the source division of the core, which is flat over temperature
-SKEW_HALF_UNITS = 3
+# skew: PTAT half units into VCP and PTAT half sinks on VCN.  A PTAT skew
+# holds code 16 flatter over temperature than a constant one, because the
+# division and the MC2 VGS term it offsets fall less than alpha does.
+SKEW_HALF_UNITS = 5
 # copies of the trim current in the unit diode PD and the sink diode ND
 PD_COPIES = 16
 ND_COPIES = 4
@@ -234,10 +235,10 @@ def build():
     r("XCW_snb snb VSS cparasitic c=30f")
 
     # skew and centre trim
-    n.rule(f"Code-16 skew, {SKEW_HALF_UNITS} constant half units in on VCP "
+    n.rule(f"Code-16 skew, {SKEW_HALF_UNITS} PTAT half units in on VCP "
            f"and out of VCN")
     for k in range(SKEW_HALF_UNITS):
-        n.mos(f"K{k}", f"k{k}", "gc", "VDD", "VDD", "p", *HALFL)
+        n.mos(f"K{k}", f"k{k}", "gp", "VDD", "VDD", "p", *HALFL)
         n.mos(f"K{k}P", "VCP", "VSS", f"k{k}", "VDD", "p", *SWITCH)
 
     n.rule("Centre trim, It = 0.5 uA, bit k steers 2**k of It")
@@ -259,7 +260,7 @@ def build():
     for k in range(4):
         n.mos(f"EN{k}", "san", "VBC", "VSS", "VSS", "n", *REFN)
     for k in range(SKEW_HALF_UNITS):
-        n.mos(f"KN{k}", "san", "VBC", "VSS", "VSS", "n", *REFH, "skew sink")
+        n.mos(f"KN{k}", "san", "VBN", "VSS", "VSS", "n", *REFH, "skew sink")
     n.mos("CAN", "VCN", "CGA", "san", "VSS", "n", *cascode(8 + SKEW_HALF_UNITS))
 
     # resistor pair

@@ -10,9 +10,9 @@
 
 * cascodes
 XMC1  IN  VCN D1 D1 sg13_lv_nmos w=160u l=0.2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u  ; L 0.2 keeps OUT off D2, 10 um fingers
-XMC2  OUT VCP D2 D2 sg13_lv_nmos w=160u l=0.2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u  ; weak inversion at 85 uA for the stack
-XIW1  D1  VDD VSS isolbox w=14u l=18u  ; p-well around 8 fingers of 10 um
-XIW2  D2  VDD VSS isolbox w=14u l=18u
+XMC2  OUT VCP D2 D2 sg13_lv_nmos w=80u l=0.2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; half of MC1, less drain load on OUT and D2
+XIW1  D1  VDD VSS isolbox w=14u l=18u  ; p-well around 16 fingers of 10 um
+XIW2  D2  VDD VSS isolbox w=14u l=10u  ; p-well around 8 fingers of 10 um
 
 * level shift, IN sits ILS RLS above G
 XRLS1 IN   ls1  VSS rppd w=0.5u l=35u b=0  ; 4 x 18 kOhm, 0.37 V at 5 uA

@@ -28,7 +28,7 @@ class Part:
     def measure(self, ts=8, tc=8):
         return self.gain(0, ts, tc), self.gain(31, ts, tc)
 
-    def best_ts(self, target=13.0):
+    def best_ts(self, target=trim.TARGET_RANGE):
         return min(CODES, key=lambda ts: abs(
             self.gain(31, ts) - self.gain(0, ts) - target))
 
@@ -44,9 +44,9 @@ def test_solve_on_a_known_part():
     part = Part(slope=0.44, level=-0.65)
     result = trim.solve(*part.measure())
 
-    assert result.ts_raw == pytest.approx(8 + 40 * (13 / (31 * 0.44) - 1))
+    assert result.ts_raw == pytest.approx(8 + 40 * (trim.TARGET_RANGE / (31 * 0.44) - 1))
     assert result.tc_raw == pytest.approx(8 + 0.65 / NOMINAL_STEP)
-    assert (result.ts, result.tc) == (6, 11)
+    assert result.tc == 11
     assert (result.ts, result.tc) == (part.best_ts(), part.best_tc())
     assert not result.ts_clamped and not result.tc_clamped
 
@@ -55,14 +55,14 @@ def test_trimmed_part_meets_the_law():
     part = Part(slope=0.40, level=0.9)
     result = trim.solve(*part.measure())
     g0, g31 = part.measure(result.ts, result.tc)
-    assert g31 - g0 == pytest.approx(13.0, abs=0.5 * 12.4 / 40)
+    assert g31 - g0 == pytest.approx(trim.TARGET_RANGE, abs=0.5 * 12.4 / 40)
     assert trim.line16(g0, g31) == pytest.approx(0.0, abs=0.5 * NOMINAL_STEP)
 
 
 def test_nine_db_range_clamps_ts():
     part = Part(slope=9.0 / 31, level=0.0)
     result = trim.solve(*part.measure())
-    assert result.ts_raw == pytest.approx(8 + 40 * (13 / 9 - 1))
+    assert result.ts_raw == pytest.approx(8 + 40 * (trim.TARGET_RANGE / 9 - 1))
     assert result.ts == 15
     assert result.ts_clamped
     assert result.tc == 8 and not result.tc_clamped

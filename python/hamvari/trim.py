@@ -15,7 +15,9 @@ CODE_MID      = 8       # TS and TC at which the part is first measured
 TS_SPAN       = 40.0    # unit current scales by 1 + (TS - 8) / 40
 GAIN_CODE_MAX = 31
 GAIN_CODE_REF = 16      # code that must sit at 0 dB
-TARGET_RANGE  = 13.0    # dB from code 0 to code 31
+# The range at 27 C and 1.2 V is set 0.3 dB above 13 dB, because the
+# trimmed range falls by up to 0.6 dB at -40 C and by 0.2 dB at 1.08 V.
+TARGET_RANGE  = 13.3    # dB from code 0 to code 31
 TC_STEP       = 0.21    # nominal dB shift per TC code
 
 # An observed TC step outside this band of the nominal one is taken as a
