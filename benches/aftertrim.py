@@ -266,7 +266,7 @@ def bench_noise(codes):
     steps = [set_code(31, codes.ts, codes.tc, vdd), "op", op_check("op31"),
              f"noise v(OUT) IIN lin 1 {NOISE_FREQ:g} {NOISE_FREQ:g}",
              "setplot noise1",
-             "let inz = inoise_spectrum[0]",
+             "let inz = mean(inoise_spectrum)",
              'echo "result inoise = $&inz"']
     results = run("noise", deck("noise", temp, vdd, f"IIN vtia IN dc {IIN_DC} ac 1",
                                 "\n".join(steps), ts=codes.ts, tc=codes.tc))

@@ -25,9 +25,12 @@ it was reviewed.
        the gate node, so the input pole and the -3 dB frequency fall below
        400 MHz.
      - serious
-     - M1 and M2 at W L = 5.2 um^2 (eight 10 um units at L = 0.13 um).
-       The core bench measures 93 to 104 fF on G and 113 to 115 fF on IN
-       over the three corners and both temperature ends.
+     - M1 and M2 at W L = 10.4 um^2 (eight 20 um units at L = 0.13 um),
+       wider than the plan's 5.2 um^2 to keep the pair near weak
+       inversion, and MC2 at half of MC1 to take load off OUT and D2.
+       The core bench measures 162 to 182 fF on G and 159 to 164 fF on
+       IN over the three corners and both temperature ends, and the
+       bandwidth at code 31 is 411 MHz at worst on the schematic.
      - ``core`` bench (``make core``), ``bandwidth`` row at -40 and 105 C
    * - R2
      - Code 31 at ss 1.08 V: MC2's body effect, its full current and the
@@ -82,8 +85,9 @@ it was reviewed.
      - The stack is checked with the trim codes loaded, and the project
        adds mismatch runs of all codes at ss 1.08 V at both temperature
        ends.
-     - project rows ``gain_law_error_mismatch_ss`` and
-       ``gain_range_mismatch_ss``; ``make headroom``
+     - project rows ``gain_law_error_mismatch_corners`` and
+       ``gain_range_mismatch_corners`` at ss and ff, -40 and 105 C;
+       ``make headroom``
    * - S2
      - A one-pass trim with nominal step sizes leaves up to 0.28 dB at
        code 16 on a part with a smaller TC step.
@@ -96,9 +100,11 @@ it was reviewed.
      - The code-16 budget counted half of the TC rounding, and the PTAT
        skew law falls short of the division's drift.
      - serious
-     - TC steps of about 0.2 dB.  The source division was measured
-       flat over temperature at each process (``division_db`` of the core
-       bench), so the skew is made from the constant current.
+     - TC steps of about 0.2 dB.  The skew was first made from the
+       constant current, and code 16 then fell by 0.37 dB from -40 to
+       105 C at ss.  It is now PTAT, which also cancels the PTAT VGS step
+       of MC2 at half the width of MC1, and the trim allows for the
+       law's bow at code 16.
      - ``code16_gain`` and ``code16_gain_mismatch``
    * - S4
      - The reference has no constant current, so a PTAT VDS0 drop rises
@@ -111,6 +117,7 @@ it was reviewed.
      - The isolated p-well of each cascode adds its junction to the deep
        n-well on D1 and D2, and no budget lists it.
      - moderate
-     - The kit's isolbox is instantiated on D1 and D2 at the planned well
-       size (14 um by 10 um), so every schematic run carries it.
+     - The kit's isolbox is instantiated on D1 and D2 at the size of each
+       cascode's well (14 um by 18 um and 14 um by 10 um), so every
+       schematic run carries it.
      - ``bandwidth`` and ``core_peaking`` rows

@@ -1,0 +1,58 @@
+# Hamvari
+
+Hamvari is a linear-in-dB variable-gain current amplifier for the AGC path of an optical-link receiver, placed between the TIA's current output and the slicer. It gives 13 dB of gain in 32 steps of 0.42 dB after a two-point production trim, on IHP SG13G2 with sg13_lv MOS devices, a 1.08 to 1.32 V supply and -40 to 105 C.
+
+The gain element is the all-NMOS tunable-gain cascode mirror of H. Faraji Baghtash, "A 0.9 V, High-Speed, Low-Power Tunable Gain Current Mirror" (Section II). The mirror pair M1/M2 runs near weak inversion at L = 0.13 um. A differential voltage on the gates of the cascodes MC1/MC2 moves the two drains' VDS in opposite directions, and drain-induced barrier lowering turns that into a mirror ratio exp(2 alpha VC), with no extra device in the signal path.
+
+## 1 Block diagram
+
+```
+                 VDD                                   VDD
+                  |                                     |
+  TIA ---> IN --+-+---------------+            RL (rppd, 1.5 kOhm)
+  (20k||50f)    |                 |                     |
+                |  RLS || CLS     MC1 (gate VCN)        +----> OUT (slicer, CL 50 fF)
+                |  level shift    |                     |
+                +-----> G         D1                    MC2 (gate VCP)
+                        |         |                     |
+                        +------- M1       M2 ----------D2
+                        |                 |
+                        +-----------------+   common-centroid quad, L = 0.13 um
+                                 VSS
+
+  D[4:0], TS[3:0], TC[3:0] ---> hamvari_dac ---> VCP, VCN about VMID
+  ICONST ---> hamvari_ref ---> VBN, VBC, VREF ---> hamvari_ota (unity gain) ---> VMID
+```
+
+The table below lists the leaf cells. Each is one hand-written ngspice subcircuit in `cells/`, except `hamvari_dac.spice`, which `cells/gen_hamvari_dac.py` writes from its device tables.
+
+| Cell | Contents |
+|---|---|
+| hamvari_quad | M1 and M2, eight 20 um units at L = 0.13 um in a common-centroid quad with dummies |
+| hamvari_cascode | MC1 (160 um) and MC2 (80 um) at L = 0.2 um in isolated p-wells with bulk on source, level shift RLS with CLS, the PTAT sink ILS |
+| hamvari_dac | 32 PMOS unit sources steered by D[4:0], two 16-unit sinks, the rppd pair to VMID with filter caps, 4-bit slope trim, 4-bit centre trim from ICONST, the PTAT code-16 skew |
+| hamvari_ota | five-transistor OTA with an NMOS pair, in unity gain at the top level |
+| hamvari_ref | weak-inversion beta multiplier with start-up, its rppd matched to the DAC's, PTAT biases, VREF with the VDS0 law |
+
+`cells/hamvari_top.spice` wires them together and is included by the benches.
+
+## 2 Results
+
+The table below holds the specification's rows as the clean-clone CI run of 2026-12-25 measured them (`signoff run signoff/hamvari.toml`). Every figure comes from the schematic with junction areas and the kit's wire loads; nothing has been drawn or extracted yet. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first.
+
+RESULTS_TABLE
+
+Rows that are not met yet, and the parts that are not built (the behavioural model, the control logic and its flow, the layouts, the planted faults and `make trim`), are listed with their reasons in `signoff/pending`. Design notes, with the characterisation of the core and each design failure, are in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
+
+## 3 Use
+
+Two commands set up and run everything on a fresh machine with the tools below.
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: the trimmed gain table of codes 0 to 31 at the typical corner and -40, 27 and 105 C |
+| `make check` | the tests: pytest on the measurement package, then `signoff run` on each configuration in `signoff/`, and the list in `signoff/pending` |
+
+`.ci/run` installs the Python packages that the project imports (numpy and pytest, in `build/venv`) and calls `make check`. `make core` runs the core characterisation and `make headroom` prints the saturation margins into `doc/headroom.txt`.
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, GNU make and the sign-off command `signoff`. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
