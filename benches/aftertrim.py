@@ -28,10 +28,10 @@ NOISE_FREQ   = 10e6
 CODES        = list(range(32))
 
 # Height of code 16 above the chord through codes 0 and 31 at the trim
-# point.  The trimmed gain-law runs at tt, 27 C and 1.2 V put code 16 at
-# 0.08 to 0.24 dB above the chord over five mismatch samples and the
-# nominal part; the trim aims the chord this far below 0 dB.
-BOW_DB       = 0.18
+# point.  The trimmed gain-law run at tt, 27 C and 1.2 V read 0.06 to
+# 0.21 dB over the nominal part and five mismatch samples, 0.13 dB on
+# average; the trim aims the chord this far below 0 dB.
+BOW_DB       = 0.13
 
 # DC sanity window of a healthy operating point; a solution outside it is a
 # wrong state of the loop or the reference and fails the run.
@@ -181,11 +181,24 @@ def gains(name, codes, ts, tc, temp, vdd):
 # -----------------------------------------------------------------------------
 
 def production_trim():
+    """Slope first, then centre, each corrected with the step the part
+    itself shows: four measurements of codes 0 and 31 at most."""
     mid = trim.CODE_MID
-    before = gains("trim_first", [0, 31], mid, mid, TRIM_TEMP, TRIM_VDD)
-    first = trim.solve(before[0], before[31], bow_db=BOW_DB)
-    after = gains("trim_second", [0, 31], first.ts, first.tc, TRIM_TEMP, TRIM_VDD)
-    final = trim.refine(first, (before[0], before[31]), (after[0], after[31]),
+    start = gains("trim_first", [0, 31], mid, mid, TRIM_TEMP, TRIM_VDD)
+    first = trim.solve(start[0], start[31], bow_db=BOW_DB)
+
+    loaded = gains("trim_second", [0, 31], first.ts, mid, TRIM_TEMP, TRIM_VDD)
+    ts, ts_clamped, ts_raw = trim.refine_ts(first.ts, start[31] - start[0],
+                                            loaded[31] - loaded[0])
+    if ts != first.ts:
+        loaded = gains("trim_third", [0, 31], ts, mid, TRIM_TEMP, TRIM_VDD)
+
+    centre = trim.solve(loaded[0], loaded[31], bow_db=BOW_DB)
+    guess = trim.Trim(ts, centre.tc, ts_clamped, centre.tc_clamped, ts_raw, centre.tc_raw)
+    after = loaded
+    if guess.tc != mid:
+        after = gains("trim_fourth", [0, 31], ts, guess.tc, TRIM_TEMP, TRIM_VDD)
+    final = trim.refine(guess, (loaded[0], loaded[31]), (after[0], after[31]),
                         bow_db=BOW_DB)
     print(f"trim_ts = {final.ts}")
     print(f"trim_tc = {final.tc}")

@@ -4,7 +4,7 @@
 * =============================================================================
 * The bias here comes from bench sources, because this bench sizes the core
 * before the control path exists.  VDS0 follows the law of the reference:
-* 0.1955 V constant plus 0.1345 V times T/300.15 K.
+* 0.2466 V constant plus 0.089 V times T/300.15 K.
 
 .param vc=0 vgs1=0.4 vdsx=0.33
 
@@ -23,7 +23,7 @@ RTIA  IN   vtia 20k
 CTIA  IN   vtia 50f
 IBN   0    VBN 1u
 XMBN  VBN  VBN 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-BVDS0 vds0 0 V='0.1955 + 0.1345*(temper+273.15)/300.15'
+BVDS0 vds0 0 V='0.2466 + 0.089*(temper+273.15)/300.15'
 IREP  VDD  rep 4.375u
 XMREP rep rep vds0 vds0 sg13_lv_nmos w=10u l=0.2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 ECP   VCP  0 rep 0 1

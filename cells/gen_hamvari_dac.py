@@ -73,7 +73,7 @@ SWITCH = (2, 0.13, 1)     # PMOS steering switch
 # moved Iu by 1.5 % over the supply range.
 UNITL = (80, 1, 8)        # PTAT and constant diodes, 1 uA
 HALFL = (40, 1, 4)        # skew and centre-trim half units, 0.5 uA
-SUBHL = (5, 1, 1)         # blend sub, 62.5 nA
+SUBL = (2.5, 1, 1)        # blend sub, 31.25 nA
 REFN = (2, 2, 1)          # the reference unit sink of VBN and VBC
 SINKH = (1, 2, 1)          # main sink half unit, 0.5 uA, small for a fast sink net
 CASF = (1, 4)             # cascode finger, 0.5 uA, long against DIBL
@@ -89,19 +89,22 @@ TSP = (1, 10, 1)          # PMOS slope-trim sub, 12.5 nA
 INVN = (1, 0.13, 1)
 INVP = (2, 0.13, 1)
 
-# blend of the unit current: sixteenth-unit subs (62.5 nA) into the blend
-# diode, 1 PTAT and 7 constant, fitted to the slope of the core along VDS0
+# blend of the unit current: 1/32-unit subs (31.25 nA) into the blend
+# diode, 1 PTAT and 15 constant.  The share is fitted so that the trimmed
+# range at -40 C and at 105 C falls by about the same amount at every
+# process corner, with VDS0 along its law.
 BLEND_PTAT_SUBS = 1
-BLEND_CONST_SUBS = 7
-# skew: PTAT half units into VCP and PTAT half sinks on VCN.  A PTAT skew
-# holds code 16 flatter over temperature than a constant one, because the
-# division and the MC2 VGS term it offsets fall less than alpha does.
-SKEW_HALF_UNITS = 5
+BLEND_CONST_SUBS = 15
+# skew: PTAT half units into VCP and PTAT half sinks on VCN.  In the
+# gain-law runs a PTAT skew held code 16 flatter over temperature than a
+# constant one, which let it fall by 0.37 dB from -40 to 105 C.
+SKEW_HALF_UNITS = 3
 # copies of the trim current in the unit diode PD and the sink diode ND
 PD_COPIES = 16
 ND_COPIES = 4
-# resistor segments of RP and RN each, for Iu R near 16 mV
-SEGMENTS = 12
+# resistor segments of RP and RN each, for Iu R near 14.7 mV, so that the
+# untrimmed range at TS = 8 lands near the 13.3 dB target
+SEGMENTS = 11
 # slope trim: TS bit k switches in 2**k sub-sinks beside 32 fixed ones
 TS_FIXED = 32
 # 41 rather than 40 diode subs take out the +2.5 % that the copies gain from
@@ -168,9 +171,9 @@ def build():
     n.rule(f"Blend, {BLEND_PTAT_SUBS} PTAT and {BLEND_CONST_SUBS} constant subs "
            f"into NB (0.5 uA)")
     for k in range(BLEND_PTAT_SUBS):
-        n.mos(f"BP{k}", "cgt", "gp", "VDD", "VDD", "p", *SUBHL)
+        n.mos(f"BP{k}", "cgt", "gp", "VDD", "VDD", "p", *SUBL)
     for k in range(BLEND_CONST_SUBS):
-        n.mos(f"BC{k}", "cgt", "gc", "VDD", "VDD", "p", *SUBHL)
+        n.mos(f"BC{k}", "cgt", "gc", "VDD", "VDD", "p", *SUBL)
     n.mos("CTR", "cgt", "cgt", "nbg", "VSS", "n", *cascode(1), "replica of MCT")
     n.mos("NB", "nbg", "nbg", "VSS", "VSS", "n", *SINKB)
     n.mos("NBC", "stb", "nbg", "VSS", "VSS", "n", *SINKB)

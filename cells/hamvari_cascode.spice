@@ -9,24 +9,31 @@
 .subckt hamvari_cascode IN OUT D1 D2 G VCP VCN VBN VDD VSS
 
 * cascodes
-XMC1  IN  VCN D1 D1 sg13_lv_nmos w=160u l=0.2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u  ; L 0.2 keeps OUT off D2, 10 um fingers
-XMC2  OUT VCP D2 D2 sg13_lv_nmos w=80u l=0.2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; half of MC1, less drain load on OUT and D2
-XIW1  D1  VDD VSS isolbox w=14u l=18u  ; p-well around 16 fingers of 10 um
-XIW2  D2  VDD VSS isolbox w=14u l=10u  ; p-well around 8 fingers of 10 um
+XMC1  IN  VCN D1 D1 sg13_lv_nmos w=80u l=0.2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; L 0.2 keeps OUT off D2, 10 um fingers
+XMC2  OUT VCP D2 D2 sg13_lv_nmos w=80u l=0.2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; weak inversion at 86 uA, light on OUT and D2
+XIW1  D1  VDD VSS isolbox w=14u l=10u  ; p-well around 8 fingers of 10 um
+XIW2  D2  VDD VSS isolbox w=14u l=10u
+
+* input-loop compensation
+* CD1 sets the second pole of the input loop at D1 for 0.3 to 0.6 dB of
+* peaking at code 31, which carries the -3 dB point 10% higher than a
+* bare D1 node does.
+XCD1  D1  VSS cap_cmim w=8.2u l=8.2u  ; 100 fF
 
 * level shift, IN sits ILS RLS above G
-XRLS1 IN   ls1  VSS rppd w=0.5u l=35u b=0  ; 4 x 18 kOhm, 0.37 V at 5 uA
+XRLS1 IN   ls1  VSS rppd w=0.5u l=35u b=0  ; 4 x 18 kOhm, 0.41 V at 5.5 uA
 XRLS2 ls1  ls2  VSS rppd w=0.5u l=35u b=0
 XRLS3 ls2  ls3  VSS rppd w=0.5u l=35u b=0
 XRLS4 ls3  G    VSS rppd w=0.5u l=35u b=0
 XCLS  IN   G    cap_cmim w=30u l=30u  ; 1.35 pF, keeps G on IN above the RLS pole
 
-* level-shift sink, five PTAT units
+* level-shift sink, five and a half PTAT units
 XMLS1 G VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; bias unit
 XMLS2 G VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLS3 G VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLS4 G VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLS5 G VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLS6 G VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half unit, lifts VIN for MC1 at code 0 when hot
 
 * wiring
 XCW_IN  IN  VSS cparasitic c=15f

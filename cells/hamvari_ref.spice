@@ -182,20 +182,16 @@ XMRKICK    CGATE  RSTART VSS    VSS   sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad
 XMREPLICA  VREF   VREF   VDS0   VDS0  sg13_lv_nmos w=10u l=0.2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ one finger of MC1 at its 5 uA
 XIREPLICA  VDS0   VDD    VSS  isolbox w=14u l=6u
 
-* PTAT share, 8 half units
+* PTAT share, 3 half units
 XMPDS1     VDS0   PGATE  VDD    VDD   sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half unit, 0.25 uA at 27 C
 XMPDS2     VDS0   PGATE  VDD    VDD   sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPDS3     VDS0   PGATE  VDD    VDD   sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPDS4     VDS0   PGATE  VDD    VDD   sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPDS5     VDS0   PGATE  VDD    VDD   sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPDS6     VDS0   PGATE  VDD    VDD   sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPDS7     VDS0   PGATE  VDD    VDD   sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPDS8     VDS0   PGATE  VDD    VDD   sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* VDS0 resistor, 35 unit segments
+* VDS0 resistor, 43 unit segments
 * The replica current rises 8% from -40 to 105 C through the output
-* conductance of the VBC copies, so the PTAT share here is smaller than the
-* 41% of the VDS0 law.
+* conductance of the VBC copies, so the PTAT share here is small.  VDS0 is
+* about 0.32, 0.34 and 0.36 V at -40, 27 and 105 C: M1 at code 31 is
+* lowest when cold, and MC1 at code 0 has no room to spare when hot.
 XRV1       VDS0    DROP1   VSS  rppd w=1u l=5u b=0
 XRV2       DROP1   DROP2   VSS  rppd w=1u l=5u b=0
 XRV3       DROP2   DROP3   VSS  rppd w=1u l=5u b=0
@@ -230,7 +226,15 @@ XRV31      DROP30  DROP31  VSS  rppd w=1u l=5u b=0
 XRV32      DROP31  DROP32  VSS  rppd w=1u l=5u b=0
 XRV33      DROP32  DROP33  VSS  rppd w=1u l=5u b=0
 XRV34      DROP33  DROP34  VSS  rppd w=1u l=5u b=0
-XRV35      DROP34  VSS     VSS  rppd w=1u l=5u b=0
+XRV35      DROP34  DROP35  VSS  rppd w=1u l=5u b=0
+XRV36      DROP35  DROP36  VSS  rppd w=1u l=5u b=0
+XRV37      DROP36  DROP37  VSS  rppd w=1u l=5u b=0
+XRV38      DROP37  DROP38  VSS  rppd w=1u l=5u b=0
+XRV39      DROP38  DROP39  VSS  rppd w=1u l=5u b=0
+XRV40      DROP39  DROP40  VSS  rppd w=1u l=5u b=0
+XRV41      DROP40  DROP41  VSS  rppd w=1u l=5u b=0
+XRV42      DROP41  DROP42  VSS  rppd w=1u l=5u b=0
+XRV43      DROP42  VSS     VSS  rppd w=1u l=5u b=0
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -159,3 +159,52 @@ def test_trim_without_bow_leaves_code_16_high():
     first = trim.solve(*part.measure())
     second = trim.refine(first, part.measure(), part.measure(first.ts, first.tc))
     assert part.gain(16, second.ts, second.tc) > 0.5 * part.tc_step
+
+
+# ----------------------------------------------------------------------
+# Second pass of TS
+# ----------------------------------------------------------------------
+
+@dataclass
+class StrongTrimPart(Part):
+    """A part whose slope trim acts `strength` times the nominal 2.5 %."""
+
+    strength: float = 1.3
+
+    def gain(self, code, ts=8, tc=8):
+        scale = 1 + self.strength * (ts - 8) / 40
+        return self.level + (code - 16) * self.slope * scale + (tc - 8) * self.tc_step
+
+    def range(self, ts):
+        return self.gain(31, ts) - self.gain(0, ts)
+
+
+def test_refine_ts_centres_a_strong_slope_trim():
+    part = StrongTrimPart(slope=0.52, level=0.0)
+    first = trim.solve(*part.measure())
+    assert first.ts != part.best_ts()
+
+    ts, clamped, raw = trim.refine_ts(first.ts, part.range(8), part.range(first.ts))
+    assert ts == part.best_ts()
+    assert not clamped
+    assert abs(part.range(ts) - trim.TARGET_RANGE) <= 0.5 * part.range(8) * 1.3 / 40
+
+
+def test_refine_ts_reports_a_clamp():
+    part = StrongTrimPart(slope=0.60, level=0.0, strength=0.8)
+    first = trim.solve(*part.measure())
+    ts, clamped, raw = trim.refine_ts(first.ts, part.range(8), part.range(first.ts))
+    assert raw < 0
+    assert ts == 0
+    assert clamped
+
+
+def test_refine_ts_keeps_nominal_effect_when_ts_stayed_at_8():
+    ts, clamped, raw = trim.refine_ts(8, 13.0, 13.0, target_range=13.0 * 1.05)
+    assert raw == pytest.approx(8 + 0.05 * 40)
+    assert ts == 10 and not clamped
+
+
+def test_refine_ts_rejects_a_negative_range():
+    with pytest.raises(ValueError):
+        trim.refine_ts(6, 13.0, -1.0)

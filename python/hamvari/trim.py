@@ -92,7 +92,37 @@ def solve(g0, g31, target_range=TARGET_RANGE, tc_step_db=TC_STEP, bow_db=0.0):
 
 
 # ----------------------------------------------------------------------
-# Second pass
+# Second pass of TS
+# ----------------------------------------------------------------------
+
+def refine_ts(first_ts, range_before, range_after, target_range=TARGET_RANGE):
+    """Correct TS once the first-pass TS has been loaded.
+
+    `range_before` is the range measured with TS = 8 and `range_after`
+    the range with `first_ts`.  The part's own range per TS code is taken
+    from the two, so a slope trim that acts more or less strongly than
+    the nominal 2.5 % a code is still centred.  When TS stayed at 8, or
+    the observed effect is not plausible, the nominal effect is used.
+    Returns the code, whether it was clamped and the unrounded value.
+    """
+    _check(first_ts, range_before, range_after, target_range)
+    if range_before <= 0 or range_after <= 0:
+        raise ValueError(f"gain range must be positive, got {range_before:.3f} dB "
+                         f"and {range_after:.3f} dB")
+    nominal = range_before / TS_SPAN
+    per_code = nominal
+    if first_ts != CODE_MID:
+        observed = (range_after - range_before) / (first_ts - CODE_MID)
+        low, high = STEP_PLAUSIBLE
+        if low * nominal <= observed <= high * nominal:
+            per_code = observed
+    raw = first_ts + (target_range - range_after) / per_code
+    code, clamped = _code(raw)
+    return code, clamped, raw
+
+
+# ----------------------------------------------------------------------
+# Second pass of TC
 # ----------------------------------------------------------------------
 
 def refine(first, before, after, tc_step_db=TC_STEP, bow_db=0.0):
