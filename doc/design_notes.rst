@@ -7,8 +7,8 @@ Hamvari design notes
 
 The core bench (``make core``) measures the mirror pair and cascodes of
 the schematic before the control path is involved.  Its bias comes from
-bench sources, VDS0 follows the law of the reference (0.1955 V plus
-0.1345 V times T/300.15 K) and M1 runs at its working current of 35 to
+bench sources, VDS0 follows the law of the reference (0.2466 V plus
+0.089 V times T/300.15 K) and M1 runs at its working current of 35 to
 40 uA.  The table below sets its figures for the final quad (80 um a
 side, L = 0.13 um) beside the device sweep of the plan, which used one
 40 um device at 2 uA.  Alpha is d ln(ID)/dVDS of M2.
@@ -27,14 +27,14 @@ side, L = 0.13 um) beside the device sweep of the plan, which used one
      - 2.25
    * - alpha at VDS 0.15 to 0.30 V, core bench (1/V)
      - 2.44
-     - 2.39
-     - 2.30
+     - 2.40
+     - 2.29
    * - alpha at VDS 0.30 to 0.50 V, plan (1/V)
      - 1.92
      - 1.79
      - 1.63
    * - alpha at VDS 0.30 to 0.50 V, core bench (1/V)
-     - 1.81
+     - 1.82
      - 1.76
      - 1.66
    * - alpha at VDS 0.50 to 0.80 V, plan (1/V)
@@ -45,28 +45,31 @@ side, L = 0.13 um) beside the device sweep of the plan, which used one
      - 1.24
      - 1.20
      - 1.14
+   * - VDS0 of the reference (V)
+     - 0.316
+     - 0.336
+     - 0.359
    * - alpha over VDS0 +-50 mV, core bench (1/V)
-     - 2.15
-     - 1.98
-     - 1.75
+     - 2.10
+     - 1.96
+     - 1.77
    * - VGS of M1, core bench (V)
-     - 0.434
-     - 0.381
+     - 0.433
+     - 0.380
      - 0.310
    * - slope through the cascodes, core bench (dB/V of VC)
-     - 31.1
-     - 29.4
-     - 26.5
+     - 31.0
+     - 29.8
+     - 27.3
 
 Alpha is a little lower than the plan's at every VDS, because M1 and M2
-carry 35 to 86 uA rather than 2 uA, and it falls with temperature along
-the VDS0 law by 18% from -40 to 105 C at tt.  The capacitance from the
-operating point is 162 to 182 fF on G and 159 to 164 fF on IN over the
-three corners and both temperature ends, against 0.25 pF budgeted for
-the two nodes together; the TIA's 50 fF comes on top.  The core bench's
-gain at VC = 0 (``division_db``) is -0.65 to -1.05 dB over the corners.
-It holds the source division and MC2's VGS step, because MC2 is half the
-width of MC1 (Section 2).
+carry 35 to 86 uA rather than 2 uA, and it falls by 15% from -40 to
+105 C along the VDS0 law at tt.  The capacitance from the operating point
+is 162 to 181 fF on G and 113 to 115 fF on IN over the three corners and
+both temperature ends, against 0.25 pF budgeted for the two nodes
+together; the TIA's 50 fF comes on top.  The gain at VC = 0
+(``division_db``, the source division) is -0.34 dB at ff, -0.51 dB at tt
+and -0.64 to -0.71 dB at ss, nearly flat over temperature.
 
 2. Design choices that differ from the plan
 ===========================================
@@ -77,7 +80,7 @@ pair only through the cascode gates.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 52
+   :widths: 20 22 58
 
    * - Item
      - Plan
@@ -88,34 +91,54 @@ pair only through the cascode gates.
        inversion coefficient near 0.7; gm/ID of M2 fell from 29 to
        21 1/V between codes 0 and 31 at -40 C, which bowed the law by
        0.36 dB and made code 16 sit 0.26 dB above the chord.  At 80 um
-       the nominal law error is 0.29 dB at worst over the three corners.
+       the law error after trim is 0.30 dB at worst over the corners.
    * - MC1, MC2
      - 75 um each
-     - MC1 160 um, MC2 80 um, L = 0.2 um.  MC1 at 80 um lowered the
-       bandwidth at ss 105 C from 401 to 386 MHz (pair at 60 um), because
-       the input loop's peaking went with it.  MC2 at 80 um raised it
-       from 401 to 443 MHz.  The VGS step between them (n UT ln 2, PTAT)
-       is cancelled by the code-16 skew.
+     - 80 um each at L = 0.2 um, so the replica in the reference runs at
+       MC1's current density.  A 100 fF cap_cmim on D1 (CD1) places the
+       input loop's second pole for 0.1 to 0.6 dB of peaking at code 31.
+       MC1 at 160 um had done that with its own well and junctions, but
+       it also put 50 fF more on IN; CD1 with MC1 at 80 um lifted the
+       ss 105 C bandwidth from 411 to 452 MHz.  With the later changes
+       to VDS0, the blend and the level shift it reads 430 MHz.
    * - unit current
      - PTAT
-     - one PTAT and seven constant sixteenth units in the blend, because
-       alpha along the VDS0 law does not fall as 1/T.
+     - one PTAT and fifteen constant 1/32-unit subs in the blend, because
+       alpha along the VDS0 law does not fall as 1/T.  With one PTAT sub
+       in eight the trimmed range fell to 12.16 dB at ss -40 C.
+   * - VDS0
+     - 0.30, 0.33, 0.365 V
+     - 0.316, 0.336, 0.359 V at -40, 27 and 105 C (three PTAT half units
+       and 43 resistor segments).  The lowest VDS of M1, at code 31, is
+       smallest when cold, and MC1 at code 0 is short of room when hot.
    * - code-16 skew
      - PTAT units
-     - five PTAT half units into VCP and five PTAT half sinks on VCN.
+     - three PTAT half units into VCP and three PTAT half sinks on VCN.
        A constant skew let code 16 fall by 0.37 dB from -40 to 105 C at
-       ss; the PTAT one keeps it within 0.07 dB at tt and at ss.
+       ss in an earlier gain-law run.
+   * - level shift
+     - 5 PTAT units
+     - five and a half units (0.41 V at 27 C), which lifts VIN by 35 mV
+       when hot so that MC1 keeps its saturation at code 0.
+   * - Iu R
+     - 11.8 mV
+     - 14.7 mV (11 rppd segments a side), so that the untrimmed range at
+       TS = 8 is close to the trim target.  A larger swing at TS = 8
+       pushed M1 near triode at code 31 during the first trim
+       measurement, and the trim then read a range 1 dB too wide.
    * - trim
      - one pass, 13 dB
-     - two passes (the second corrects TC with the step observed on the
-       part), a target of 13.3 dB at 27 C and 1.2 V, and the chord aimed
-       0.18 dB below 0 dB to allow for the law's bow at code 16.  The
+     - four measurements of codes 0 and 31 at most: TS from the nominal
+       step, TS again from the step the part showed, TC from the
+       nominal step, TC again from the step the part showed.  The target
+       is 13.3 dB at 27 C and 1.2 V, and the chord through codes 0 and 31
+       is aimed 0.13 dB below 0 dB, the law's bow at code 16 at tt.  The
        trimmed range falls by up to 0.6 dB at -40 C and by about 0.2 dB
        at 1.08 V.
    * - isolated wells
      - none on D1, D2
-     - the kit's isolbox at 14 um by 18 um on D1 and 14 um by 10 um on
-       D2, the size of each cascode's well.
+     - the kit's isolbox at 14 um by 10 um on D1 and on D2, the size of
+       each cascode's well.
 
 3. Design failures
 ==================
@@ -134,8 +157,7 @@ was checked with the bench named.
      - The DAC's unit gate net and sink net settled over microseconds
        after each code step, so the 3 us windows saw a half-settled VC.
      - The unit diode runs 16 times the trim current and the sink diode
-       4 times; VC settles to 0.1% within 2 us.  ``function_tt`` now
-       reads 14.4 dB.
+       4 times; VC settles to 0.1% within 2 us.
    * - The range moved by 0.33 dB and Iu by 4.9% between 1.08 and
        1.32 V at 27 C (scratch run of the top level at tt).
      - The blend subs at L = 0.5 um copy into drains that do not follow
@@ -149,9 +171,8 @@ was checked with the bench named.
      - The current chain into the unit diode used 2 um^2 devices in
        moderate inversion.  Their mismatch changes with temperature as
        exp(dVT / n UT), so a trim at 27 C leaves it at both ends.
-     - Chain devices at four times the area.  With the later changes TS
-       spreads over 7 codes at each corner and the range at ss from
-       12.05 to 13.33 dB.
+     - Chain devices at four times the area.  TS then spread over 6
+       codes at each corner.
    * - A 4 um by 4 um reference feed ran 50% above the 2 um by 2 um
        diode that it copies.
      - Narrow- and short-channel threshold shifts between the two sizes.
@@ -161,9 +182,15 @@ was checked with the bench named.
      - VDS of M1 at code 31 fell to 25 to 77 mV (``make headroom``),
        because the VDS span that the law needs grew to 0.85 V with the
        pair in moderate inversion.
-     - The wider pair raised alpha, so the span and the lowest VDS
-       recovered; the law error is 0.30 dB at worst over the mismatch
-       seeds.
+     - The wider pair raised alpha, and VDS0 was raised when cold; M1
+       keeps 74 to 88 mV at -40 C and code 31 with TS = 8.
+   * - One tt seed was trimmed to TS = 0 and left code 16 at -0.35 dB
+       at the trim point (``gainlaw``).
+     - The untrimmed range read 16.7 dB because M1 was near triode at
+       code 31, and the one TS step then also moved the level at code
+       16, which the TC correction took for a TC step of 0.42 dB.
+     - Iu R cut by 8%, and the trim corrects TS with a second
+       measurement before it solves for TC.
    * - At 105 C the operating point sometimes landed in a false state
        with the isolated wells forward-biased.
      - The isolbox junction allows a second DC solution from a zero
@@ -177,22 +204,25 @@ was checked with the bench named.
 4. Open risks
 =============
 
-The bandwidth at code 31 is 411 MHz at ss 105 C on the schematic, 3%
+The bandwidth at code 31 is 430 MHz at ss 105 C on the schematic, 7%
 above the specification's 400 MHz, and the row is judged on an extracted
-layout.  The levers left are the load resistor, IIN and the width of
-MC1.  The supply moves code 16 by up to 0.2 dB between 1.08 and 1.32 V,
-probably through DIBL of MC2 at L = 0.2 um, which lets D2 follow OUT;
-this is not yet confirmed.  One mismatch seed at ff, -40 C and 1.08 V
-reads -0.34 dB.  ``make headroom`` (``doc/headroom.txt``, TS = 8, TC = 8 and the TC ends)
-shows two margins below zero that no row catches yet.  MC1 leaves
-saturation at code 0 when hot (-25 mV at tt 105 C, -67 mV at ff 105 C,
--110 mV with TC = 0), because VIN sits only 0.08 to 0.12 V above D1 there.
-The DAC units on VCP reach the edge of saturation at ss 105 C and code 31
-(15 mV, and -20 mV with TC = 15).  The gain-law rows still pass at those
+layout.  The levers left are CD1, the load resistor and IIN.
+
+``make headroom`` (``doc/headroom.txt``, TS = 8, TC = 8 and the TC ends)
+shows two margins at or below zero that no row catches yet.  MC1 sits
+5 mV below VDS,sat at code 0 at ff 105 C (55 mV below with TC = 0),
+because VIN sits only 0.1 V above D1 there.  The DAC unit of bit 0 keeps
+1 mV at ss 105 C, code 31, TC = 15.  The gain-law rows pass at these
 points, because the input loop holds M1's current whatever MC1 does and
-only the top unit loses a little current.  Both want a level shift that
-rises faster with temperature, within the TIA's 0.90 V ceiling at ss
--40 C, where VIN already reaches 0.82 V.  The kit's rppd gives thermal
-noise in ``.noise``
-(a single 1.49 kOhm rppd gave 4.96 nV/rtHz against 4.96 nV/rtHz for an
-ideal resistor, scratch run at 27 C).
+only the top unit loses a little current.  Both are listed in
+``signoff/pending``.  A larger level shift would help MC1 but takes VIN
+towards the TIA's 0.90 V ceiling at ss, where it already reaches 0.88 V.
+
+The supply moves code 16 by about 0.12 dB between 1.08 and 1.32 V.  A
+scratch run with the load resistor on a fixed 1.2 V removed 90% of it:
+D2 follows OUT by 2.7% through MC2's output conductance, and L from 0.2
+to 0.5 um changed that by less than a fifth.
+
+The kit's rppd gives thermal noise in ``.noise`` (a single 1.49 kOhm
+rppd gave 4.96 nV/rtHz against 4.96 nV/rtHz for an ideal resistor,
+scratch run at 27 C).

@@ -27,10 +27,11 @@ it was reviewed.
      - serious
      - M1 and M2 at W L = 10.4 um^2 (eight 20 um units at L = 0.13 um),
        wider than the plan's 5.2 um^2 to keep the pair near weak
-       inversion, and MC2 at half of MC1 to take load off OUT and D2.
-       The core bench measures 162 to 182 fF on G and 159 to 164 fF on
-       IN over the three corners and both temperature ends, and the
-       bandwidth at code 31 is 411 MHz at worst on the schematic.
+       inversion; MC1 and MC2 at 80 um, with a 100 fF cap on D1 that
+       sets the input loop's second pole.  The core bench measures 162
+       to 181 fF on G and 113 to 115 fF on IN over the three corners and
+       both temperature ends, and the bandwidth at code 31 is 430 MHz
+       at worst on the schematic.
      - ``core`` bench (``make core``), ``bandwidth`` row at -40 and 105 C
    * - R2
      - Code 31 at ss 1.08 V: MC2's body effect, its full current and the
@@ -38,7 +39,9 @@ it was reviewed.
        saturation and the range compresses.
      - serious
      - MC1 and MC2 in isolboxes with the bulk on the source, weak-inversion
-       PMOS DAC units, and a VDS0 law of 0.30 V cold to 0.365 V hot.
+       PMOS DAC units, and a VDS0 law of 0.316 V cold to 0.359 V hot.
+       The DAC unit of bit 0 keeps 41 mV at ss 105 C and code 31, and
+       1 mV with TC = 15, which is listed as open.
      - ``gain_range`` and ``gain_law_error`` rows at ss 1.08 V, -40 and
        105 C; ``make headroom``
    * - R3
@@ -83,8 +86,10 @@ it was reviewed.
        gate-stack and lowest-VDS budgets did not reserve.
      - serious
      - The stack is checked with the trim codes loaded, and the project
-       adds mismatch runs of all codes at ss 1.08 V at both temperature
-       ends.
+       adds mismatch runs of all codes at ss and ff at both temperature
+       ends; they pass.  With TC at its ends, MC1 at code 0 when hot and
+       the top DAC unit at ss 105 C lose their saturation margin, and
+       both stay listed as open.
      - project rows ``gain_law_error_mismatch_corners`` and
        ``gain_range_mismatch_corners`` at ss and ff, -40 and 105 C;
        ``make headroom``
@@ -102,9 +107,9 @@ it was reviewed.
      - serious
      - TC steps of about 0.2 dB.  The skew was first made from the
        constant current, and code 16 then fell by 0.37 dB from -40 to
-       105 C at ss.  It is now PTAT, which also cancels the PTAT VGS step
-       of MC2 at half the width of MC1, and the trim allows for the
-       law's bow at code 16.
+       105 C at ss, so it is now PTAT.  The trim allows for the law's bow
+       at code 16 and corrects TS and TC each with the step that the part
+       shows.
      - ``code16_gain`` and ``code16_gain_mismatch``
    * - S4
      - The reference has no constant current, so a PTAT VDS0 drop rises
@@ -118,6 +123,6 @@ it was reviewed.
        n-well on D1 and D2, and no budget lists it.
      - moderate
      - The kit's isolbox is instantiated on D1 and D2 at the size of each
-       cascode's well (14 um by 18 um and 14 um by 10 um), so every
-       schematic run carries it.
+       cascode's well (14 um by 10 um), so every schematic run carries
+       it.
      - ``bandwidth`` and ``core_peaking`` rows

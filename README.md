@@ -40,9 +40,30 @@ The table below lists the leaf cells. Each is one hand-written ngspice subcircui
 
 The table below holds the specification's rows as the clean-clone CI run of 2026-12-25 measured them (`signoff run signoff/hamvari.toml`). Every figure comes from the schematic with junction areas and the kit's wire loads; nothing has been drawn or extracted yet. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first.
 
-RESULTS_TABLE
+| Row | Quantity | Limit | Worst figure | Where |
+|---|---|---|---|---|
+| gain_range | Gain range, codes 0 to 31, after trim | at least 12 dB | 12.43 dB | ss, 1.08 V, -40 C |
+| gain_law_error | Gain-law error from the best-fit dB line | at most 0.5 dB | 0.30 dB | ss, 1.08 V, -40 C |
+| code16_gain | Code 16 over supply and temperature | -0.3 to 0.3 dB | -0.17 dB | ff, 1.08 V, 105 C |
+| gain_range_mismatch | Gain range, five mismatch seeds, tt | at least 12 dB | 12.72 dB | 105 C |
+| gain_law_error_mismatch | Gain-law error, five mismatch seeds, tt | at most 0.5 dB | 0.34 dB | -40 C |
+| code16_gain_mismatch | Code 16, five mismatch seeds, tt | -0.3 to 0.3 dB | -0.27 dB | 1.08 V, 105 C |
+| code16_sigma_untrimmed | Untrimmed code-16 sigma, 20 seeds (stretch) | at most 0.3 dB | 0.38 dB, missed | tt |
+| bandwidth | -3 dB bandwidth at code 31 | at least 400 MHz | 430 MHz | ss, 1.08 V, 105 C |
+| bandwidth_stretch | -3 dB bandwidth at code 31 (stretch) | at least 600 MHz | 430 MHz, missed | ss, 1.08 V, 105 C |
+| core_peaking | Peaking at codes 0 and 31 | at most 1 dB | 0.61 dB | ss, 1.08 V, 105 C |
+| thd | THD at 10 MHz, 8 uA peak, code 31 | at most -40 dBc | -44.1 dBc | ss, 1.08 V, -40 C |
+| input_noise | Input noise at 10 MHz, code 31 | at most 15 pA/rtHz | 5.8 pA/rtHz | ff, 1.32 V, 105 C |
+| power | Power at code 31 | at most 0.4 mW | 0.185 mW | tt, 1.2 V, 27 C |
+| function_tt | Whole circuit, untrimmed range from a supply ramp | at least 12 dB | 14.17 dB | tt, 1.2 V, 27 C |
+| function | Whole circuit, smaller of the two half-range steps | at least 4 dB | 5.95 dB | ss, 1.08 V, -40 C |
+| startup | Start-up after a 1 or 10 us supply ramp | at most 20 us | 2.2 us | ss, 1.08 V, -40 C |
+| buffer_stability | Phase margin of the VMID buffer loop | at least 60 deg | 118 deg | ff, 1.32 V, 105 C |
+| gain_range_mismatch_corners | Gain range, five mismatch seeds, ss and ff (project row) | at least 12 dB | 12.16 dB | ss, 1.08 V, -40 C |
+| gain_law_error_mismatch_corners | Gain-law error, five mismatch seeds, ss and ff (project row) | at most 0.5 dB | 0.34 dB | ss, 1.08 V, -40 C |
+| code16_gain_mismatch_corners | Code 16, five mismatch seeds, ss and ff (project row) | -0.3 to 0.3 dB | 0.28 dB | ss, 1.32 V, -40 C |
 
-Rows that are not met yet, and the parts that are not built (the behavioural model, the control logic and its flow, the layouts, the planted faults and `make trim`), are listed with their reasons in `signoff/pending`. Design notes, with the characterisation of the core and each design failure, are in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
+The model, logic, reset and flow rows have no bench yet. They, the parts that are not built (the behavioural model, the control logic and its flow, the layouts, the planted faults and `make trim`) and two saturation margins that `make headroom` shows at the trim codes' ends are listed with their reasons in `signoff/pending`. Design notes, with the characterisation of the core and each design failure, are in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
 
 ## 3 Use
 
