@@ -8,7 +8,7 @@ PYTHON   ?= python3
 TT       := tt_1v20_27c
 CORNERS  := tt_1v20_27c ss_1v08_m40c ff_1v32_105c
 
-.PHONY: all gaintable check test signoff core headroom clean
+.PHONY: all gaintable check test signoff core headroom plots clean
 
 all: gaintable
 
@@ -36,6 +36,10 @@ core:
 # saturation margins of the cascodes and DAC units, and VIN
 headroom:
 	$(PYTHON) scripts/headroom.py
+
+# datasheet curves into doc/, with matplotlib
+plots:
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

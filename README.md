@@ -63,6 +63,12 @@ The table below holds the specification's rows as the clean-clone CI run of 2026
 | gain_law_error_mismatch_corners | Gain-law error, five mismatch seeds, ss and ff (project row) | at most 0.5 dB | 0.34 dB | ss, 1.08 V, -40 C |
 | code16_gain_mismatch_corners | Code 16, five mismatch seeds, ss and ff (project row) | -0.3 to 0.3 dB | 0.28 dB | ss, 1.32 V, -40 C |
 
+The two curves below come from `make plots` on the schematic: the trimmed gain law of codes 0 to 31 at tt and 1.2 V with its distance from the best-fit line (the `gainlaw` bench), and the current gain against frequency at codes 0 and 31 at ss and 1.08 V (the `ac` bench).
+
+![Trimmed gain law](doc/gain_law.png)
+
+![Gain against frequency](doc/ac_response.png)
+
 The model, logic, reset and flow rows have no bench yet. They, the parts that are not built (the behavioural model, the control logic and its flow, the layouts, the planted faults and `make trim`) and two saturation margins that `make headroom` shows at the trim codes' ends are listed with their reasons in `signoff/pending`. Design notes, with the characterisation of the core and each design failure, are in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
 
 ## 3 Use
@@ -74,6 +80,6 @@ Two commands set up and run everything on a fresh machine with the tools below.
 | `make` | the main job: the trimmed gain table of codes 0 to 31 at the typical corner and -40, 27 and 105 C |
 | `make check` | the tests: pytest on the measurement package, then `signoff run` on each configuration in `signoff/`, and the list in `signoff/pending` |
 
-`.ci/run` installs the Python packages that the project imports (numpy and pytest, in `build/venv`) and calls `make check`. `make core` runs the core characterisation and `make headroom` prints the saturation margins into `doc/headroom.txt`.
+`.ci/run` installs the Python packages that the project imports (numpy and pytest, in `build/venv`) and calls `make check`. `make core` runs the core characterisation, `make headroom` prints the saturation margins into `doc/headroom.txt`, and `make plots` draws the curves in `doc/` (it needs matplotlib).
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, GNU make and the sign-off command `signoff`. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
