@@ -9,8 +9,8 @@
 .subckt hamvari_cascode IN OUT D1 D2 G VCP VCN VBN VDD VSS
 
 * cascodes
-XMC1  IN  VCN D1 D1 sg13_lv_nmos w=80u l=0.2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; L 0.2 keeps OUT off D2, 10 um fingers
-XMC2  OUT VCP D2 D2 sg13_lv_nmos w=80u l=0.2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; weak inversion at 86 uA, light on OUT and D2
+XMC1  IN  VCN D1 D1 sg13_lv_nmos w=80u l=0.2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; 80 um at 40 uA, the replica's current density
+XMC2  OUT VCP D2 D2 sg13_lv_nmos w=80u l=0.2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; L 0.2 against DIBL from OUT, weak inversion at 86 uA
 XIW1  D1  VDD VSS isolbox w=14u l=10u  ; p-well around 8 fingers of 10 um
 XIW2  D2  VDD VSS isolbox w=14u l=10u
 

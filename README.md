@@ -80,6 +80,6 @@ Two commands set up and run everything on a fresh machine with the tools below.
 | `make` | the main job: the trimmed gain table of codes 0 to 31 at the typical corner and -40, 27 and 105 C |
 | `make check` | the tests: pytest on the measurement package, then `signoff run` on each configuration in `signoff/`, and the list in `signoff/pending` |
 
-`.ci/run` installs the Python packages that the project imports (numpy and pytest, in `build/venv`) and calls `make check`. `make core` runs the core characterisation, `make headroom` prints the saturation margins into `doc/headroom.txt`, and `make plots` draws the curves in `doc/` (it needs matplotlib).
+Both make the Python packages that the project imports (numpy and pytest) in a venv under `build/`, so an empty HOME will do, and `.ci/run` calls `make check`. `make core` runs the core characterisation, `make headroom` prints the saturation margins into `doc/headroom.txt`, and `make plots` draws the curves in `doc/` (it adds matplotlib to the venv).
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, GNU make and the sign-off command `signoff`. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
