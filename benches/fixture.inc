@@ -1,5 +1,5 @@
 * =============================================================================
-* fixture.inc   Hamvari source, load and pin drivers
+* fixture.inc   Hamvari source, load and macro instance
 * =============================================================================
 * The deck supplies VDD, IIN (the TIA's current into IN) and the pin
 * drivers.  The TIA's 20 kOhm return goes to a node held at the
