@@ -14,6 +14,23 @@ from hamvari.raw import RawError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
+
+# ----------------------------------------------------------------------
+# Known-answer files, written by ngspice from tests/cases/rc_divider.sp
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    # A missing simulator fails here rather than skipping the cases.
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = tmp_path_factory.mktemp("rc_divider")
+    shutil.copy(CASES / "rc_divider.sp", folder)
+    subprocess.run(["ngspice", "-b", "rc_divider.sp"], cwd=folder, check=True,
+                   capture_output=True)
+    ascii_text = (folder / "rc_divider_ascii.raw").read_bytes()
+    (folder / "garbled.raw").write_bytes(ascii_text[:-100])
+    return folder
+
 # ----------------------------------------------------------------------
 # Deck values (tests/cases/rc_divider.sp)
 # ----------------------------------------------------------------------
@@ -48,8 +65,8 @@ def check_ac(plot):
 # Known answers
 # ----------------------------------------------------------------------
 
-def test_ascii_holds_op_and_ac_plots():
-    plots = raw.read(CASES / "rc_divider_ascii.raw")
+def test_ascii_holds_op_and_ac_plots(written):
+    plots = raw.read(written / "rc_divider_ascii.raw")
     assert [plot.plotname for plot in plots] == ["Operating Point",
                                                  "AC Analysis"]
     op = plots[0]
@@ -61,22 +78,22 @@ def test_ascii_holds_op_and_ac_plots():
     check_ac(plots[1])
 
 
-def test_binary_ac_plot():
-    plots = raw.read(CASES / "rc_divider_binary.raw")
+def test_binary_ac_plot(written):
+    plots = raw.read(written / "rc_divider_binary.raw")
     assert len(plots) == 1
     check_ac(plots[0])
 
 
-def test_ascii_and_binary_agree():
-    ascii_ac = raw.read(CASES / "rc_divider_ascii.raw")[1]
-    binary_ac = raw.read(CASES / "rc_divider_binary.raw")[0]
+def test_ascii_and_binary_agree(written):
+    ascii_ac = raw.read(written / "rc_divider_ascii.raw")[1]
+    binary_ac = raw.read(written / "rc_divider_binary.raw")[0]
     for name, _ in ascii_ac.variables:
         np.testing.assert_allclose(ascii_ac.data[name], binary_ac.data[name],
                                    rtol=1e-14)
 
 
-def test_unknown_vector_is_a_key_error():
-    plot = raw.read(CASES / "rc_divider_binary.raw")[0]
+def test_unknown_vector_is_a_key_error(written):
+    plot = raw.read(written / "rc_divider_binary.raw")[0]
     with pytest.raises(KeyError):
         plot.data["v(nowhere)"]
 
@@ -99,9 +116,9 @@ def test_real_binary_with_two_plots(tmp_path):
 # Damaged files
 # ----------------------------------------------------------------------
 
-def test_garbled_file_raises():
+def test_garbled_file_raises(written):
     with pytest.raises(RawError):
-        raw.read(CASES / "garbled.raw")
+        raw.read(written / "garbled.raw")
 
 
 def test_missing_file_raises(tmp_path):
@@ -113,25 +130,24 @@ def test_raw_error_is_a_value_error():
     assert issubclass(RawError, ValueError)
 
 
-def damaged_ascii():
-    text = (CASES / "rc_divider_ascii.raw").read_text()
-    return {
-        "missing point": text.replace("No. Points: 4", "No. Points: 5"),
-        "extra point":   text.replace("No. Points: 4", "No. Points: 3"),
-        "short count":   text.replace("No. Variables: 4", "No. Variables: 3"),
-        "header line":   text.replace("Flags: complex",
-                                      "Flags: complex\nSweep: none"),
-        "not a number":  text.replace("7.499833454124152e-01", "7.4998x3e-01"),
-        "lost imag":     text.replace("7.499833454124152e-01,", "0.75 "),
-        "bad label":     text.replace(" 2\t9.9", " 7\t9.9"),
-        "empty":         "",
-    }
+# Each damage replaces one piece of the ASCII file; None empties it.
+DAMAGES = {
+    "missing point": ("No. Points: 4", "No. Points: 5"),
+    "extra point":   ("No. Points: 4", "No. Points: 3"),
+    "short count":   ("No. Variables: 4", "No. Variables: 3"),
+    "header line":   ("Flags: complex", "Flags: complex\nSweep: none"),
+    "not a number":  ("7.499833454124152e-01", "7.4998x3e-01"),
+    "lost imag":     ("7.499833454124152e-01,", "0.75 "),
+    "bad label":     (" 2\t9.9", " 7\t9.9"),
+    "empty":         None,
+}
 
 
-@pytest.mark.parametrize("damage", sorted(damaged_ascii()))
-def test_damaged_ascii_raises(tmp_path, damage):
-    text = damaged_ascii()[damage]
-    assert text != (CASES / "rc_divider_ascii.raw").read_text()
+@pytest.mark.parametrize("damage", sorted(DAMAGES))
+def test_damaged_ascii_raises(written, tmp_path, damage):
+    original = (written / "rc_divider_ascii.raw").read_text()
+    text = "" if DAMAGES[damage] is None else original.replace(*DAMAGES[damage])
+    assert text != original
     path = tmp_path / "damaged.raw"
     path.write_text(text)
     with pytest.raises(RawError):
@@ -139,16 +155,16 @@ def test_damaged_ascii_raises(tmp_path, damage):
 
 
 @pytest.mark.parametrize("cut", [1, 16, 200])
-def test_truncated_binary_raises(tmp_path, cut):
-    content = (CASES / "rc_divider_binary.raw").read_bytes()
+def test_truncated_binary_raises(written, tmp_path, cut):
+    content = (written / "rc_divider_binary.raw").read_bytes()
     path = tmp_path / "truncated.raw"
     path.write_bytes(content[:-cut])
     with pytest.raises(RawError):
         raw.read(path)
 
 
-def test_trailing_garbage_after_binary_raises(tmp_path):
-    content = (CASES / "rc_divider_binary.raw").read_bytes()
+def test_trailing_garbage_after_binary_raises(written, tmp_path):
+    content = (written / "rc_divider_binary.raw").read_bytes()
     path = tmp_path / "trailing.raw"
     path.write_bytes(content + b"\x00\x01garbage\n")
     with pytest.raises(RawError):
