@@ -15,7 +15,7 @@ XIW1  D1  VDD VSS isolbox w=14u l=10u  ; p-well around 8 fingers of 10 um
 XIW2  D2  VDD VSS isolbox w=14u l=10u
 
 * input-loop compensation
-* CD1 sets the second pole of the input loop at D1 for 0.3 to 0.6 dB of
+* CD1 sets the second pole of the input loop at D1 for up to 0.6 dB of
 * peaking at code 31, which carries the -3 dB point 10% higher than a
 * bare D1 node does.
 XCD1  D1  VSS cap_cmim w=8.2u l=8.2u  ; 100 fF

@@ -14,23 +14,27 @@ CODES        = range(16)
 
 @dataclass
 class Part:
-    """Gain law of a part: TS scales the slope about code 16 and TC
-    shifts every code by whole steps."""
+    """Gain law of a part: TS scales the slope about code 16 by
+    `strength` times the nominal 2.5 % a code, and TC shifts every code
+    by whole steps."""
 
-    slope:   float                  # dB per code at TS = 8
-    level:   float                  # dB at code 16 with TS = TC = 8
-    tc_step: float = NOMINAL_STEP
+    slope:    float                 # dB per code at TS = 8
+    level:    float                 # dB at code 16 with TS = TC = 8
+    tc_step:  float = NOMINAL_STEP
+    strength: float = 1.0
 
     def gain(self, code, ts=8, tc=8):
-        return (self.level + (code - 16) * self.slope * (1 + (ts - 8) / 40)
-                + (tc - 8) * self.tc_step)
+        scale = 1 + self.strength * (ts - 8) / 40
+        return self.level + (code - 16) * self.slope * scale + (tc - 8) * self.tc_step
 
     def measure(self, ts=8, tc=8):
         return self.gain(0, ts, tc), self.gain(31, ts, tc)
 
+    def range(self, ts):
+        return self.gain(31, ts) - self.gain(0, ts)
+
     def best_ts(self, target=trim.TARGET_RANGE):
-        return min(CODES, key=lambda ts: abs(
-            self.gain(31, ts) - self.gain(0, ts) - target))
+        return min(CODES, key=lambda ts: abs(self.range(ts) - target))
 
     def best_tc(self):
         return min(CODES, key=lambda tc: abs(self.gain(16, tc=tc)))
@@ -165,33 +169,19 @@ def test_trim_without_bow_leaves_code_16_high():
 # Second pass of TS
 # ----------------------------------------------------------------------
 
-@dataclass
-class StrongTrimPart(Part):
-    """A part whose slope trim acts `strength` times the nominal 2.5 %."""
-
-    strength: float = 1.3
-
-    def gain(self, code, ts=8, tc=8):
-        scale = 1 + self.strength * (ts - 8) / 40
-        return self.level + (code - 16) * self.slope * scale + (tc - 8) * self.tc_step
-
-    def range(self, ts):
-        return self.gain(31, ts) - self.gain(0, ts)
-
-
 def test_refine_ts_centres_a_strong_slope_trim():
-    part = StrongTrimPart(slope=0.52, level=0.0)
+    part = Part(slope=0.52, level=0.0, strength=1.3)
     first = trim.solve(*part.measure())
     assert first.ts != part.best_ts()
 
     ts, clamped, raw = trim.refine_ts(first.ts, part.range(8), part.range(first.ts))
     assert ts == part.best_ts()
     assert not clamped
-    assert abs(part.range(ts) - trim.TARGET_RANGE) <= 0.5 * part.range(8) * 1.3 / 40
+    assert abs(part.range(ts) - trim.TARGET_RANGE) <= 0.5 * part.range(8) * part.strength / 40
 
 
 def test_refine_ts_reports_a_clamp():
-    part = StrongTrimPart(slope=0.60, level=0.0, strength=0.8)
+    part = Part(slope=0.60, level=0.0, strength=0.8)
     first = trim.solve(*part.measure())
     ts, clamped, raw = trim.refine_ts(first.ts, part.range(8), part.range(first.ts))
     assert raw < 0

@@ -20,8 +20,8 @@ GAIN_CODE_REF = 16      # code that must sit at 0 dB
 TARGET_RANGE  = 13.3    # dB from code 0 to code 31
 TC_STEP       = 0.21    # nominal dB shift per TC code
 
-# An observed TC step outside this band of the nominal one is taken as a
-# bad measurement, and the nominal step is used instead.
+# An observed TS or TC step outside this band of the nominal one is taken
+# as a bad measurement, and the nominal step is used instead.
 STEP_PLAUSIBLE = (0.5, 2.0)
 
 
@@ -128,11 +128,11 @@ def refine_ts(first_ts, range_before, range_after, target_range=TARGET_RANGE):
 def refine(first, before, after, tc_step_db=TC_STEP, bow_db=0.0):
     """Correct TC once the first-pass codes have been loaded.
 
-    `before` holds (g0, g31) measured with TS = TC = 8 and `after` holds
-    them again with the codes of `first` loaded. The TC step of the part
-    is taken from the shift of the code 16 level. When TC was left at 8,
-    or the observed step is not plausible, the nominal step is used. TS
-    is kept from the first pass.
+    `before` holds (g0, g31) measured with TC = 8 and the TS of `first`,
+    and `after` holds them again with the codes of `first` loaded. The TC
+    step of the part is taken from the shift of the code 16 level. When TC
+    was left at 8, or the observed step is not plausible, the nominal step
+    is used. TS is kept from `first`.
     """
     _check(*before, *after, tc_step_db, bow_db)
     if tc_step_db <= 0:
