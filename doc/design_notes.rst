@@ -5,8 +5,11 @@ Hamvari design notes
 1. Core characterisation
 ========================
 
-The core bench (``make core``) measures the mirror pair and cascodes of
-the schematic before the control path is involved.  Its bias comes from
+Every figure in these notes comes from the schematic, with junction
+areas and the kit's wire loads; nothing has been drawn, extracted or
+modelled yet.  The core figures below are from ``make core`` on the
+current netlists.  The core bench measures the mirror pair and cascodes
+before the control path is involved.  Its bias comes from
 bench sources, VDS0 follows the law of the reference (0.2466 V plus
 0.089 V times T/300.15 K) and M1 runs at its working current of 35 to
 40 uA.  The table below sets its figures for the final quad (80 um a
@@ -76,7 +79,12 @@ and -0.64 to -0.71 dB at ss, nearly flat over temperature.
 
 The measured kit overruled the plan in the places below.  The technique
 is kept: DIBL sets the mirror ratio, and the control voltage reaches the
-pair only through the cascode gates.
+pair only through the cascode gates.  Figures of the final design are
+those of the clean-clone CI run of 2026-12-25 (``signoff run``, benches
+``gainlaw`` and ``ac``).  Figures of earlier states are from
+``signoff sim`` runs of the ``gainlaw`` and ``ac`` benches on those
+netlists, except the gm/ID of M2, which was read from the operating
+point of a scratch run of the top level at tt and -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +104,7 @@ pair only through the cascode gates.
      - 75 um each
      - 80 um each at L = 0.2 um, so the replica in the reference runs at
        MC1's current density.  A 100 fF cap_cmim on D1 (CD1) places the
-       input loop's second pole for 0.1 to 0.6 dB of peaking at code 31.
+       input loop's second pole for up to 0.6 dB of peaking at code 31.
        MC1 at 160 um had done that with its own well and junctions, but
        it also put 50 fF more on IN; CD1 with MC1 at 80 um lifted the
        ss 105 C bandwidth from 411 to 452 MHz.  With the later changes
@@ -204,7 +212,9 @@ was checked with the bench named.
 4. Open risks
 =============
 
-The bandwidth at code 31 is 430 MHz at ss 105 C on the schematic, 7%
+The figures in this section are from the CI run of 2026-12-25 and from
+``make headroom`` on the current schematic, except where a scratch run is
+named.  The bandwidth at code 31 is 430 MHz at ss 105 C on the schematic, 7%
 above the specification's 400 MHz, and the row is judged on an extracted
 layout.  The levers left are CD1, the load resistor and IIN.
 

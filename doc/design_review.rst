@@ -9,7 +9,12 @@ The plan was reviewed before any circuit existed, and again by reading the
 plan and the specification a second time.  Each finding that held for the
 plan is kept in the table below, with the answer in the design and the test
 or run that covers it.  Severity is that of the failing case on the plan as
-it was reviewed.
+it was reviewed.  Figures in the failing-case column are hand analysis of
+the plan, not simulations.  Figures in the fix column are from the schematic: core
+capacitances from ``make core``, margins from ``make headroom``, the
+bandwidth and the mismatch rows from the clean-clone CI run of
+2026-12-25, and the 0.37 dB drift of a constant skew from an earlier
+``signoff sim`` run of the ``gainlaw`` bench at ss.
 
 .. list-table::
    :header-rows: 1

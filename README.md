@@ -38,7 +38,7 @@ The table below lists the leaf cells. Each is one hand-written ngspice subcircui
 
 ## 2 Results
 
-The table below holds the specification's rows as the clean-clone CI run of 2026-12-25 measured them (`signoff run signoff/hamvari.toml`). Every figure comes from the schematic with junction areas and the kit's wire loads; nothing has been drawn or extracted yet. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first.
+The table below holds the specification's rows as the clean-clone CI run of 2026-12-25 measured them (`signoff run signoff/hamvari.toml`). Every figure comes from the schematic with junction areas and the kit's wire loads; nothing has been drawn, extracted or modelled yet. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first.
 
 | Row | Quantity | Limit | Worst figure | Where |
 |---|---|---|---|---|
