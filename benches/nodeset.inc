@@ -10,8 +10,8 @@
 .nodeset v(xtop.vmid)=0.63 v(xtop.vcp)=0.63 v(xtop.vcn)=0.63 v(xtop.vref)=0.63
 .nodeset v(xtop.vbn)=0.28 v(xtop.vbc)=0.28 v(xtop.xref.vds0)=0.33
 .nodeset v(xtop.xref.ngate)=0.18 v(xtop.xref.ncasc)=0.38 v(xtop.xref.mid2)=0.25
-.nodeset v(xtop.xref.rtop)=0.06 v(xtop.xota.tail)=0.41 v(xtop.xdac.cga)=0.63
-.nodeset v(xtop.xdac.snb)=0.24
-.nodeset v(xtop.xref.pgate)='vdd-0.39' v(xtop.xdac.pg)='vdd-0.275'
-.nodeset v(xtop.xdac.gp)='vdd-0.274' v(xtop.xdac.gc)='vdd-0.275'
-.nodeset v(xtop.xdac.gb)='vdd-0.35' v(xtop.xota.mirror)='vdd-0.41'
+.nodeset v(xtop.xref.rtop)=0.06 v(xtop.xota.tail)=0.41 v(xtop.xdacb.cga)=0.63
+.nodeset v(xtop.xdacb.snb)=0.24
+.nodeset v(xtop.xref.pgate)='vdd-0.39' v(xtop.pg)='vdd-0.275'
+.nodeset v(xtop.xdacb.gp)='vdd-0.274' v(xtop.xdacb.gc)='vdd-0.275'
+.nodeset v(xtop.xdacb.gb)='vdd-0.35' v(xtop.xota.mirror)='vdd-0.41'

@@ -25,8 +25,9 @@ XCL     OUT    0     cap_cmim w=5.77u l=5.77u
 * blocks as in hamvari_top
 XREF  ICONST VBN VBC VREF VDD 0 hamvari_ref
 XOTA  VREF VMID BUFOUT VBN VDD 0 hamvari_ota
-XDAC  D0 D1 D2 D3 D4 TS0 TS1 TS2 TS3 TC0 TC1 TC2 TC3 VBN VBC VMID VCP VCN
-+ VDD 0 hamvari_dac
+XDACB D0 D1 D2 D3 D4 TS0 TS1 TS2 TS3 TC0 TC1 TC2 TC3 VBN VBC PG
++ DT0 DT1 DT2 DT3 DT4 DB0 DB1 DB2 DB3 DB4 VMID VCP VCN VDD 0 hamvari_dac_bias
+XDAC  PG DT0 DT1 DT2 DT3 DT4 DB0 DB1 DB2 DB3 DB4 VCP VCN VMID VDD 0 hamvari_dac
 XQUAD G D1C D2C 0 hamvari_quad
 XCASC IN OUT D1C D2C G VCP VCN VBN VDD 0 hamvari_cascode
 XCW_VBN  VBN  0 cparasitic c=40f

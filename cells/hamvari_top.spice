@@ -11,9 +11,10 @@
 XREF  ICONST VBN VBC VREF VDD VSS hamvari_ref
 XOTA  VREF VMID VMID VBN VDD VSS hamvari_ota
 
-* control DAC
-XDAC  D0 D1 D2 D3 D4 TS0 TS1 TS2 TS3 TC0 TC1 TC2 TC3 VBN VBC VMID VCP VCN
-+ VDD VSS hamvari_dac
+* control DAC, bias chain and drawn unit array
+XDACB D0 D1 D2 D3 D4 TS0 TS1 TS2 TS3 TC0 TC1 TC2 TC3 VBN VBC PG
++ DT0 DT1 DT2 DT3 DT4 DB0 DB1 DB2 DB3 DB4 VMID VCP VCN VDD VSS hamvari_dac_bias
+XDAC  PG DT0 DT1 DT2 DT3 DT4 DB0 DB1 DB2 DB3 DB4 VCP VCN VMID VDD VSS hamvari_dac
 
 * gain core
 XQUAD G D1C D2C VSS hamvari_quad

@@ -24,13 +24,14 @@ The gain element is the all-NMOS tunable-gain cascode mirror of H. Faraji Baghta
   ICONST ---> hamvari_ref ---> VBN, VBC, VREF ---> hamvari_ota (unity gain) ---> VMID
 ```
 
-The table below lists the leaf cells. Each is one hand-written ngspice subcircuit in `cells/`, except `hamvari_dac.spice`, which `cells/gen_hamvari_dac.py` writes from its device tables.
+The table below lists the leaf cells. Each is one hand-written ngspice subcircuit in `cells/`, except `hamvari_dac.spice` and `hamvari_dac_bias.spice`, which `cells/gen_hamvari_dac.py` and `cells/gen_hamvari_dac_bias.py` write from their device tables.
 
 | Cell | Contents |
 |---|---|
 | hamvari_quad | M1 and M2, eight 20 um units at L = 0.13 um in a common-centroid quad with dummies |
 | hamvari_cascode | MC1 and MC2 (80 um, L = 0.2 um) in isolated p-wells with bulk on source, the input loop's compensation cap on D1, level shift RLS with CLS, the PTAT sink ILS |
-| hamvari_dac | 32 PMOS unit sources steered by D[4:0], two 16-unit sinks, the rppd pair to VMID with filter caps, 4-bit slope trim, 4-bit centre trim from ICONST, the PTAT code-16 skew |
+| hamvari_dac | the drawn array: 32 PMOS unit sources with their steering switches and the rppd pair RP, RN to VMID |
+| hamvari_dac_bias | the DAC's bias and trim chain: bit drivers, the unit diode, two 16-unit sinks, the filter caps, 4-bit slope trim, 4-bit centre trim from ICONST, the PTAT code-16 skew |
 | hamvari_ota | five-transistor OTA with an NMOS pair, in unity gain at the top level |
 | hamvari_ref | weak-inversion beta multiplier with start-up, its rppd matched to the DAC's, PTAT biases, VREF with the VDS0 law |
 
