@@ -14,7 +14,15 @@ PYTHON   := $(VENV)/bin/python3
 PACKAGES := numpy pytest
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all gaintable check test signoff core headroom plots clean
+# drawn cells, one klayout.db script each; the kit's PCells need the
+# KLayout application, so the scripts run under klayout -zz
+LAYOUT_SCRIPTS := $(filter-out layout/figures.py layout/png.py,$(wildcard layout/*.py))
+GDS            := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
+PYTHON_EXE     ?= python3
+KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: all gaintable check test signoff layout layout-png core headroom plots clean
 
 all: gaintable
 
@@ -32,11 +40,22 @@ check: test signoff
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready $(GDS)
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	  echo "--- pending items of $$config"; cat signoff/pending; \
 	done; exit $$status
+
+# drawn cells
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/figures.py
+	klayout -zz -r $<
+
+# pictures of the drawn cells for doc/
+layout-png: $(GDS)
+	@for gds in $(GDS); do \
+	  $(PYTHON_EXE) layout/png.py $$(basename $$gds .gds) || exit 1; done
 
 # core characterisation at the three corners and both temperature ends
 core: $(VENV)/ready

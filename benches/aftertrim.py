@@ -32,11 +32,20 @@ CODES        = list(range(32))
 # 0.21 dB over the nominal part and five mismatch samples, 0.13 dB on
 # average; the trim aims the chord this far below 0 dB.
 BOW_DB       = 0.13
+# The bow shrinks as TC moves VC up: 0.025 dB a TC code at tt, 27 C and
+# 1.2 V, on the nominal part and on one with a planted offset alike.
+BOW_PER_TC   = 0.025
 
-# DC sanity window of a healthy operating point; a solution outside it is a
-# wrong state of the loop or the reference and fails the run.
+# Planted M1/M2 offset of the code16_offset bench: two sigma of the pair's
+# threshold difference, sqrt(2) 3.9 mV um / sqrt(80 um x 0.13 um), added to
+# every unit of M2 in this bench's own runs.
+OFFSET_V     = 2 * 2 ** 0.5 * 3.9e-3 / (80 * 0.13) ** 0.5
+
+# DC window of a healthy operating point.  The input window is the one the
+# TIA is specified for; a solution outside either is a wrong state of the
+# loop or a part out of its input range, and fails the run.
 IOUT_WINDOW  = (5e-6, 250e-6)
-VIN_WINDOW   = (0.45, 1.10)
+VIN_WINDOW   = (0.65, 0.90)
 
 # Gmin stepping and its singular-matrix notes are normal on the way to an
 # operating point; an analysis that gives up says so in these words.
@@ -61,6 +70,10 @@ def pin_params(code, ts, tc):
     return dict(zip(names, values))
 
 
+# control lines put in front of every analysis of this run
+PLANT = []
+
+
 def deck(title, temp, vdd, body, control, code=16, ts=8, tc=8):
     params = " ".join(f"{k}={v}" for k, v in pin_params(code, ts, tc).items())
     return "\n".join([
@@ -78,6 +91,7 @@ def deck(title, temp, vdd, body, control, code=16, ts=8, tc=8):
         ".control",
         "set num_threads=1",
         "option method=gear reltol=1e-4",
+        *PLANT,
         control,
         ".endc",
         ".end",
@@ -97,18 +111,40 @@ def set_code(code, ts, tc, vdd):
 
 
 def op_check(tag):
-    """DC state of the last analysis, read from the devices.
-
-    The output current is MC2's and the input voltage is VDS of M1 plus
-    VDS of MC1, so the check also works after an ac analysis.
-    """
+    """DC state of the operating point just computed; IN must be saved."""
     return "\n".join([
         "let iout_dc = @n.xtop.xcasc.xmc2.nsg13_lv_nmos[ids]",
-        "let vin_dc = @n.xtop.xquad.xm1a.nsg13_lv_nmos[vds]"
-        " + @n.xtop.xcasc.xmc1.nsg13_lv_nmos[vds]",
+        "let vin_dc = v(IN)",
         f'echo "result {tag}_iout = $&iout_dc"',
         f'echo "result {tag}_vin = $&vin_dc"',
     ])
+
+
+def m2_units(netlist):
+    """Instance names of M2's units in the quad of the netlist under test,
+    the schematic or the extraction: MOS devices whose drain is D2."""
+    names, inside = [], False
+    for row in pathlib.Path(netlist).read_text().splitlines():
+        words = row.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "hamvari_quad"
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "xX" and len(words) > 5 \
+                and words[1].lower() == "d2" and words[5].lower() == "sg13_lv_nmos":
+            names.append(words[0].lower())
+    if not names:
+        raise BenchError("no unit of M2 found in the quad of the netlist")
+    return names
+
+
+def plant_offset(volts):
+    return [f"alter @n.xtop.xquad.{name}.nsg13_lv_nmos[delvto] = {volts:.6g}"
+            for name in m2_units(os.environ["SIGNOFF_NETLIST"])]
 
 
 # -----------------------------------------------------------------------------
@@ -162,10 +198,11 @@ def gains(name, codes, ts, tc, temp, vdd):
     steps = []
     for code in codes:
         steps += [set_code(code, ts, tc, vdd),
+                  "op",
+                  op_check(f"op{code}"),
                   "ac lin 1 1e6 1e6",
                   "let gain = db(i(VIL))",
-                  f'echo "result gain{code} = $&gain"',
-                  op_check(f"op{code}")]
+                  f'echo "result gain{code} = $&gain"']
     text = deck(name, temp, vdd, f"IIN vtia IN dc {IIN_DC} ac 1", "\n".join(steps),
                 ts=ts, tc=tc)
     results = run(name, text)
@@ -185,7 +222,7 @@ def production_trim():
     itself shows: four measurements of codes 0 and 31 at most."""
     mid = trim.CODE_MID
     start = gains("trim_first", [0, 31], mid, mid, TRIM_TEMP, TRIM_VDD)
-    first = trim.solve(start[0], start[31], bow_db=BOW_DB)
+    first = trim.solve(start[0], start[31], bow_db=BOW_DB, bow_per_tc=BOW_PER_TC)
 
     loaded = gains("trim_second", [0, 31], first.ts, mid, TRIM_TEMP, TRIM_VDD)
     ts, ts_clamped, ts_raw = trim.refine_ts(first.ts, start[31] - start[0],
@@ -193,13 +230,13 @@ def production_trim():
     if ts != first.ts:
         loaded = gains("trim_third", [0, 31], ts, mid, TRIM_TEMP, TRIM_VDD)
 
-    centre = trim.solve(loaded[0], loaded[31], bow_db=BOW_DB)
+    centre = trim.solve(loaded[0], loaded[31], bow_db=BOW_DB, bow_per_tc=BOW_PER_TC)
     guess = trim.Trim(ts, centre.tc, ts_clamped, centre.tc_clamped, ts_raw, centre.tc_raw)
     after = loaded
     if guess.tc != mid:
         after = gains("trim_fourth", [0, 31], ts, guess.tc, TRIM_TEMP, TRIM_VDD)
     final = trim.refine(guess, (loaded[0], loaded[31]), (after[0], after[31]),
-                        bow_db=BOW_DB)
+                        bow_db=BOW_DB, bow_per_tc=BOW_PER_TC)
     print(f"trim_ts = {final.ts}")
     print(f"trim_tc = {final.tc}")
     print(f"trim_ts_clamped = {int(final.ts_clamped)}")
@@ -236,9 +273,10 @@ def bench_ac(codes):
     steps = []
     for code in (31, 0):
         steps += [set_code(code, codes.ts, codes.tc, vdd),
-                  "save vil#branch",
-                  "ac dec 40 1e5 1e10",
+                  "save vil#branch in",
+                  "op",
                   op_check(f"op{code}"),
+                  "ac dec 40 1e5 1e10",
                   "set filetype=binary",
                   f"write ac{code}.raw vil#branch"]
     text = deck("ac", temp, vdd, f"IIN vtia IN dc {IIN_DC} ac 1", "\n".join(steps),
@@ -302,6 +340,7 @@ def bench_power(codes):
 BENCHES = {
     "gainlaw": bench_gainlaw,
     "code16":  bench_code16,
+    "code16_offset": bench_code16,
     "ac":      bench_ac,
     "thd":     bench_thd,
     "noise":   bench_noise,
@@ -314,6 +353,8 @@ def main(argv):
         print(f"usage: aftertrim.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
+        if argv[1] == "code16_offset":
+            PLANT.extend(plant_offset(OFFSET_V))
         codes = production_trim()
         BENCHES[argv[1]](codes)
     except (BenchError, raw.RawError, ValueError, KeyError) as failure:

@@ -44,9 +44,35 @@ XCW_D2   D2C  0 cparasitic c=8f
 VINJ  VMID   BUFOUT dc 0 ac 1
 IINJ  0      BUFOUT dc 0 ac 0
 
+* start of the operating point
+* Without these the isolated well of the VDS0 replica can settle several
+* volts below ground at 105 C, and the loop would be measured in that state.
+.nodeset v(IN)=0.77 v(G)=0.41 v(D1C)=0.32 v(D2C)=0.36
+.nodeset v(VMID)=0.63 v(BUFOUT)=0.63 v(VCP)=0.63 v(VCN)=0.63 v(VREF)=0.63
+.nodeset v(VBN)=0.28 v(VBC)=0.28 v(xref.vds0)=0.33
+.nodeset v(xref.ngate)=0.18 v(xref.ncasc)=0.38 v(xref.mid2)=0.25
+.nodeset v(xref.rtop)=0.06 v(xota.tail)=0.41 v(xdacb.cga)=0.63
+.nodeset v(xdacb.snb)=0.24
+.nodeset v(xref.pgate)='vdd-0.39' v(PG)='vdd-0.275'
+.nodeset v(xdacb.gp)='vdd-0.274' v(xdacb.gc)='vdd-0.275'
+.nodeset v(xdacb.gb)='vdd-0.35'
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+
+* operating point window
+* A false state fails the run: the phase margin of a wrong loop is no figure.
+op
+let vref_v = v(VREF)
+let vmid_v = v(VMID)
+let vds0_v = v(xref.vds0)
+let offset_mv = 1000*(v(VMID) - v(VREF))
+print vref_v vmid_v vds0_v offset_mv
+if (vref_v < 0.4) | (vref_v > 0.9) | (vds0_v < 0.2) | (vds0_v > 0.5) | (abs(offset_mv) > 40)
+  echo "error: operating point outside its window"
+  quit 1
+end
 
 * voltage injection
 ac dec 40 10 1e10

@@ -2,8 +2,9 @@ Hamvari whole circuit from a supply ramp, then codes 0, 16 and 31
 * =============================================================================
 * tran.sp   Start-up and code steps of the whole macro
 * =============================================================================
-* The supply ramps from zero at code 16 with no signal.  The reference
-* current is the PTAT sink of the level shift, a copy of VBN.  After the
+* The supply ramps from zero at code 16 with no signal.  Start-up is read on
+* every self-biased loop: the beta multiplier (the PTAT sink of the level
+* shift, a copy of VBN), the VREF loop and the VMID buffer.  After the
 * start-up window the codes 0, 16 and 31 are applied through the pins with
 * a 5 MHz tone of 10% of the input bias on.  benches/tran_post.py turns the
 * waveforms into figures.
@@ -49,16 +50,15 @@ RPC3  pc3  TC3 1k
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save @n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids] vil#branch
+save @n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids] vil#branch xtop.vref xtop.vmid
 
-* reference current of the operating point at full supply
+* references of the operating point at full supply
 op
-let iref_op = @n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids]
 set filetype=binary
-write op.raw @n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids]
+write op.raw @n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids] v(xtop.vref) v(xtop.vmid)
 
 * all nodes from zero
 tran 2n 45u 0 2n uic
-write tran.raw @n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids] vil#branch
+write tran.raw @n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids] vil#branch v(xtop.vref) v(xtop.vmid)
 .endc
 .end

@@ -18,7 +18,12 @@ SETTLE_BAND = 0.02
 STARTUP_WINDOW = 25e-6
 CODE_WINDOW = 3e-6
 MEASURE_SPAN = 1e-6
-PROBE = "i(@n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids])"
+# one probe on each self-biased loop
+PROBES = {
+    "iref": "i(@n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids])",
+    "vref": "v(xtop.vref)",
+    "vmid": "v(xtop.vmid)",
+}
 
 
 def amplitude(time, current, start):
@@ -29,30 +34,38 @@ def amplitude(time, current, start):
     return 0.5 * (current[window].max() - current[window].min())
 
 
+def settling(time, value, target, ramp):
+    """Time after the ramp from which the value stays within the band of
+    the operating point's; the whole window when it never does."""
+    if target <= 0 or not np.isfinite(target):
+        raise ValueError(f"operating-point value is {target}")
+    window = (time >= ramp) & (time < ramp + STARTUP_WINDOW)
+    error = np.abs(value[window] / target - 1.0)
+    outside = np.nonzero(error > SETTLE_BAND)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(error) - 1:
+        return STARTUP_WINDOW
+    return time[window][outside[-1] + 1] - ramp
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     ramp = float(os.environ["SIGNOFF_RAMP_US"]) * 1e-6
-    iref_op = raw.read(folder / "op.raw")[0].data[PROBE][0]
+    op = raw.read(folder / "op.raw")[0]
     plot = raw.read(folder / "tran.raw")[0]
     time = plot.data["time"]
-    iref = plot.data[PROBE]
     iout = plot.data["i(vil)"]
-    if iref_op <= 0 or not np.isfinite(iref_op):
-        raise ValueError(f"reference current of the operating point is {iref_op}")
 
-    # start-up: last time outside the band before the signal starts
+    # start-up: the slowest loop sets the figure
+    times = {}
+    for name, probe in PROBES.items():
+        target = op.data[probe][0]
+        times[name] = settling(time, plot.data[probe], target, ramp)
+        print(f"{name}_op = {target:.6g}")
+        print(f"settle_{name}_us = {times[name] * 1e6:.3f}")
+    print(f"settle_us = {max(times.values()) * 1e6:.3f}")
     tsig = ramp + STARTUP_WINDOW
-    window = (time >= ramp) & (time < tsig)
-    error = np.abs(iref[window] / iref_op - 1.0)
-    outside = np.nonzero(error > SETTLE_BAND)[0]
-    if len(outside) == 0:
-        settle = 0.0
-    elif outside[-1] == len(error) - 1:
-        settle = STARTUP_WINDOW
-    else:
-        settle = time[window][outside[-1] + 1] - ramp
-    print(f"iref_op_ua = {iref_op * 1e6:.4f}")
-    print(f"settle_us = {settle * 1e6:.3f}")
 
     # code steps
     a0 = amplitude(time, iout, tsig)

@@ -25,6 +25,8 @@ REFN = (2, 2, 1)          # the reference unit sink of VBN and VBC
 SINKH = (1, 2, 1)          # main sink half unit, 0.5 uA, small for a fast sink net
 CASF = (1, 4)             # cascode finger, 0.5 uA, long against DIBL
 REFH = (1, 2, 1)          # half reference unit
+TRIM_CONST = (115.2, 1, 12)   # 1.44 constant diodes into the trim diode
+TRIM_PTAT = (1.28, 2, 1)      # 0.64 of the VBN unit out of it
 # The current chain into the unit diode is drawn at four times the area of
 # the reference unit and the sink half unit.  Their mismatch, in moderate
 # inversion, changes with temperature as exp(dVT / n UT), so the slope trim
@@ -178,24 +180,35 @@ def build():
         n.mos(f"K{k}", f"k{k}", "gp", "VDD", "VDD", "p", *HALFL)
         n.mos(f"K{k}P", "VCP", "VSS", f"k{k}", "VDD", "p", *SWITCH)
 
-    n.rule("Centre trim, It = 0.5 uA, bit k steers 2**k of It")
+    n.rule("Centre-trim current, It = (1.8 Ic - 0.8 Ip) / 2")
+    r("* A threshold offset of M1 and M2 grows in dB as 1/T, while the slope in")
+    r("* dB per volt of VC is nearly flat, so It falls with temperature.  At 27 C")
+    r("* TD carries 1.44 Ic less 0.64 Ip, 0.8 uA, and every cell half of it.")
+    n.mos("TA", "nt", "gc", "VDD", "VDD", "p", *TRIM_CONST, "1.44 Ic")
+    n.mos("TB", "nt", "VBN", "VSS", "VSS", "n", *TRIM_PTAT, "0.64 Ip out")
+    n.mos("TD", "nt", "nt", "VSS", "VSS", "n", *REFN, "trim diode, 0.8 uA")
+    n.mos("TDG", "sgt", "nt", "VSS", "VSS", "n", *REFN)
+    n.mos("TDC", "gt", "CGA", "sgt", "VSS", "n", *cascode(2))
+    n.mos("PT", "gt", "gt", "VDD", "VDD", "p", *UNITL, "trim PMOS diode")
+
+    n.rule("Centre trim, bit k steers 2**k cells of It")
     cell = 0
     for bit in range(4):
         for k in range(2 ** bit):
             node = f"c{cell:02d}"
-            n.mos(f"C{cell:02d}", node, "gc", "VDD", "VDD", "p", *HALFL)
+            n.mos(f"C{cell:02d}", node, "gt", "VDD", "VDD", "p", *HALFL)
             n.mos(f"C{cell:02d}P", "VCP", f"tc{bit}_b", node, "VDD", "p", *SWITCH)
             n.mos(f"C{cell:02d}N", "VCN", f"tc{bit}_t", node, "VDD", "p", *SWITCH)
             cell += 1
-    n.mos("C15", "c15", "gc", "VDD", "VDD", "p", *HALFL, "fixed It to VCN")
+    n.mos("C15", "c15", "gt", "VDD", "VDD", "p", *HALFL, "fixed It to VCN")
     n.mos("C15N", "VCN", "VSS", "c15", "VDD", "p", *SWITCH)
 
     r("* 8 It sinks on each side, plus the skew sink on VCN")
     for k in range(4):
-        n.mos(f"EP{k}", "sap", "VBC", "VSS", "VSS", "n", *REFN)
+        n.mos(f"EP{k}", "sap", "nt", "VSS", "VSS", "n", *REFN)
     n.mos("CAP", "VCP", "CGA", "sap", "VSS", "n", *cascode(8))
     for k in range(4):
-        n.mos(f"EN{k}", "san", "VBC", "VSS", "VSS", "n", *REFN)
+        n.mos(f"EN{k}", "san", "nt", "VSS", "VSS", "n", *REFN)
     for k in range(SKEW_HALF_UNITS):
         n.mos(f"KN{k}", "san", "VBN", "VSS", "VSS", "n", *REFH, "skew sink")
     n.mos("CAN", "VCN", "CGA", "san", "VSS", "n", *cascode(8 + SKEW_HALF_UNITS))

@@ -12,6 +12,8 @@ XM1_1  MIRROR  INP     TAIL  VSS  sg13_lv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p p
 XM1_2  MIRROR  INP     TAIL  VSS  sg13_lv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XM2_1  OUT     INN     TAIL  VSS  sg13_lv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ same as XM1
 XM2_2  OUT     INN     TAIL  VSS  sg13_lv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMD1   VSS     VSS     VSS   VSS  sg13_lv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ row-end dummies
+XMD2   VSS     VSS     VSS   VSS  sg13_lv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * -----------------------------------------------------------------------------
 * PMOS mirror
@@ -24,6 +26,8 @@ XM3_1  MIRROR  MIRROR  VDD   VDD  sg13_lv_pmos w=13.2u l=2u ng=1 as=4.488p ad=4.
 XM3_2  MIRROR  MIRROR  VDD   VDD  sg13_lv_pmos w=13.2u l=2u ng=1 as=4.488p ad=4.488p ps=27.08u pd=27.08u
 XM4_1  OUT     MIRROR  VDD   VDD  sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ offset-centring ratio
 XM4_2  OUT     MIRROR  VDD   VDD  sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMD3   VDD     VDD     VDD   VDD  sg13_lv_pmos w=13.2u l=2u ng=1 as=4.488p ad=4.488p ps=27.08u pd=27.08u  $ row-end dummies
+XMD4   VDD     VDD     VDD   VDD  sg13_lv_pmos w=13.2u l=2u ng=1 as=4.488p ad=4.488p ps=27.08u pd=27.08u
 
 * -----------------------------------------------------------------------------
 * Tail, 8 VBN units
@@ -37,13 +41,10 @@ XMT5   TAIL    VBN     VSS   VSS  sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p 
 XMT6   TAIL    VBN     VSS   VSS  sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMT7   TAIL    VBN     VSS   VSS  sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMT8   TAIL    VBN     VSS   VSS  sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD5   VSS     VSS     VSS   VSS  sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ row-end dummies
+XMD6   VSS     VSS     VSS   VSS  sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* -----------------------------------------------------------------------------
-* Wire load
-* -----------------------------------------------------------------------------
 * No compensation cap is placed.  The rppd and filter-cap load gives 107 to
 * 113 degrees alone, and a cap at OUT only lowers it.
-
-XCW_OUT  OUT  VSS  cparasitic c=20f
 
 .ends hamvari_ota

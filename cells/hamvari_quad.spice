@@ -23,9 +23,4 @@ XM1D  D1  G   VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u
 XM2D  D2  G   VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u  ; L 0.13 for DIBL, 80 um a side keeps 86 uA near weak inversion
 XMD4  VSS VSS VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u  ; dummy, same unit as the pair
 
-* wiring inside the quad
-XCW_G   G   VSS cparasitic c=12f
-XCW_D1  D1  VSS cparasitic c=6f
-XCW_D2  D2  VSS cparasitic c=6f
-
 .ends hamvari_quad

@@ -8,6 +8,7 @@ import pytest
 
 from hamvari import trim
 
+# The cases carry their own nominal step, so they do not follow the design's.
 NOMINAL_STEP = 0.21
 CODES        = range(16)
 
@@ -46,7 +47,7 @@ class Part:
 
 def test_solve_on_a_known_part():
     part = Part(slope=0.44, level=-0.65)
-    result = trim.solve(*part.measure())
+    result = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP)
 
     assert result.ts_raw == pytest.approx(8 + 40 * (trim.TARGET_RANGE / (31 * 0.44) - 1))
     assert result.tc_raw == pytest.approx(8 + 0.65 / NOMINAL_STEP)
@@ -57,7 +58,7 @@ def test_solve_on_a_known_part():
 
 def test_trimmed_part_meets_the_law():
     part = Part(slope=0.40, level=0.9)
-    result = trim.solve(*part.measure())
+    result = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP)
     g0, g31 = part.measure(result.ts, result.tc)
     assert g31 - g0 == pytest.approx(trim.TARGET_RANGE, abs=0.5 * 12.4 / 40)
     assert trim.line16(g0, g31) == pytest.approx(0.0, abs=0.5 * NOMINAL_STEP)
@@ -65,7 +66,7 @@ def test_trimmed_part_meets_the_law():
 
 def test_nine_db_range_clamps_ts():
     part = Part(slope=9.0 / 31, level=0.0)
-    result = trim.solve(*part.measure())
+    result = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP)
     assert result.ts_raw == pytest.approx(8 + 40 * (trim.TARGET_RANGE / 9 - 1))
     assert result.ts == 15
     assert result.ts_clamped
@@ -74,7 +75,7 @@ def test_nine_db_range_clamps_ts():
 
 @pytest.mark.parametrize("level, code", [(2.5, 0), (-4.0, 15)])
 def test_tc_clamps_at_either_end(level, code):
-    result = trim.solve(*Part(slope=0.42, level=level).measure())
+    result = trim.solve(*Part(slope=0.42, level=level).measure(), tc_step_db=NOMINAL_STEP)
     assert result.tc == code
     assert result.tc_clamped
     assert not result.ts_clamped
@@ -91,11 +92,11 @@ def test_falling_gain_is_rejected():
 
 def test_refine_corrects_a_small_tc_step():
     part = Part(slope=0.42, level=1.2, tc_step=0.85 * NOMINAL_STEP)
-    first = trim.solve(*part.measure())
+    first = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP)
     assert first.tc != part.best_tc()
 
     second = trim.refine(first, part.measure(),
-                         part.measure(first.ts, first.tc))
+                         part.measure(first.ts, first.tc), tc_step_db=NOMINAL_STEP)
     assert second.tc == part.best_tc() == 1
     assert second.ts == first.ts
     assert not second.tc_clamped
@@ -103,11 +104,11 @@ def test_refine_corrects_a_small_tc_step():
 
 def test_refine_reports_a_clamp():
     part = Part(slope=0.42, level=-1.5, tc_step=0.85 * NOMINAL_STEP)
-    first = trim.solve(*part.measure())
+    first = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP)
     assert first.tc == 15 and not first.tc_clamped
 
     second = trim.refine(first, part.measure(),
-                         part.measure(first.ts, first.tc))
+                         part.measure(first.ts, first.tc), tc_step_db=NOMINAL_STEP)
     assert second.tc_raw == pytest.approx(15 + 0.2505 / part.tc_step)
     assert second.tc == 15
     assert second.tc_clamped
@@ -115,22 +116,22 @@ def test_refine_reports_a_clamp():
 
 def test_refine_uses_nominal_step_when_tc_stayed_at_8():
     part = Part(slope=0.42, level=0.02)
-    first = trim.solve(*part.measure())
+    first = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP)
     assert first.tc == 8
 
     drifted = Part(slope=0.42, level=0.3)
     second = trim.refine(first, part.measure(),
-                         drifted.measure(first.ts, first.tc))
+                         drifted.measure(first.ts, first.tc), tc_step_db=NOMINAL_STEP)
     assert second.tc_raw == pytest.approx(8 - 0.3 / NOMINAL_STEP)
     assert second.tc == 7
 
 
 def test_refine_ignores_an_implausible_step():
     part = Part(slope=0.42, level=1.2)
-    first = trim.solve(*part.measure())
+    first = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP)
 
     # TC did not take effect, so the observed step is zero
-    second = trim.refine(first, part.measure(), part.measure())
+    second = trim.refine(first, part.measure(), part.measure(), tc_step_db=NOMINAL_STEP)
     assert second.tc_raw == pytest.approx(first.tc - 1.2 / NOMINAL_STEP)
 
 
@@ -151,17 +152,18 @@ class BowedPart(Part):
 
 def test_bow_moves_code_16_onto_zero():
     part = BowedPart(slope=0.42, level=0.6, tc_step=0.9 * NOMINAL_STEP)
-    first = trim.solve(*part.measure(), bow_db=part.bow)
+    first = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP, bow_db=part.bow)
     second = trim.refine(first, part.measure(), part.measure(first.ts, first.tc),
-                         bow_db=part.bow)
+                         tc_step_db=NOMINAL_STEP, bow_db=part.bow)
     assert second.tc == part.best_tc()
     assert abs(part.gain(16, second.ts, second.tc)) <= 0.5 * part.tc_step
 
 
 def test_trim_without_bow_leaves_code_16_high():
     part = BowedPart(slope=0.42, level=0.6, tc_step=0.9 * NOMINAL_STEP)
-    first = trim.solve(*part.measure())
-    second = trim.refine(first, part.measure(), part.measure(first.ts, first.tc))
+    first = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP)
+    second = trim.refine(first, part.measure(), part.measure(first.ts, first.tc),
+                         tc_step_db=NOMINAL_STEP)
     assert part.gain(16, second.ts, second.tc) > 0.5 * part.tc_step
 
 
@@ -171,7 +173,7 @@ def test_trim_without_bow_leaves_code_16_high():
 
 def test_refine_ts_centres_a_strong_slope_trim():
     part = Part(slope=0.52, level=0.0, strength=1.3)
-    first = trim.solve(*part.measure())
+    first = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP)
     assert first.ts != part.best_ts()
 
     ts, clamped, raw = trim.refine_ts(first.ts, part.range(8), part.range(first.ts))
@@ -182,7 +184,7 @@ def test_refine_ts_centres_a_strong_slope_trim():
 
 def test_refine_ts_reports_a_clamp():
     part = Part(slope=0.60, level=0.0, strength=0.8)
-    first = trim.solve(*part.measure())
+    first = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP)
     ts, clamped, raw = trim.refine_ts(first.ts, part.range(8), part.range(first.ts))
     assert raw < 0
     assert ts == 0

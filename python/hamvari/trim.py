@@ -18,7 +18,7 @@ GAIN_CODE_REF = 16      # code that must sit at 0 dB
 # The range at 27 C and 1.2 V is set 0.3 dB above 13 dB, because the
 # trimmed range falls by up to 0.6 dB at -40 C and by 0.2 dB at 1.08 V.
 TARGET_RANGE  = 13.3    # dB from code 0 to code 31
-TC_STEP       = 0.21    # nominal dB shift per TC code
+TC_STEP       = 0.20    # nominal dB shift of the chord per TC code
 
 # An observed TS or TC step outside this band of the nominal one is taken
 # as a bad measurement, and the nominal step is used instead.
@@ -42,13 +42,16 @@ def line16(g0, g31):
     return g0 + (g31 - g0) * GAIN_CODE_REF / GAIN_CODE_MAX
 
 
-def level16(g0, g31, bow_db=0.0):
+def level16(g0, g31, bow_db=0.0, tc=CODE_MID, bow_per_tc=0.0):
     """Expected gain at code 16: the chord's value plus the law's bow.
 
     A concave law puts code 16 above the chord through codes 0 and 31;
-    bow_db is that height, characterised on the design at the trim point.
+    bow_db is that height at TC = 8, characterised on the design at the
+    trim point.  TC shifts VC at every code, which carries code 31 further
+    up the steep end of the law, so the bow shrinks by bow_per_tc for each
+    TC code above 8.
     """
-    return line16(g0, g31) + bow_db
+    return line16(g0, g31) + bow_db - bow_per_tc * (tc - CODE_MID)
 
 
 def _code(raw):
@@ -69,23 +72,26 @@ def _check(*values):
 # First pass
 # ----------------------------------------------------------------------
 
-def solve(g0, g31, target_range=TARGET_RANGE, tc_step_db=TC_STEP, bow_db=0.0):
+def solve(g0, g31, target_range=TARGET_RANGE, tc_step_db=TC_STEP, bow_db=0.0,
+          bow_per_tc=0.0):
     """Trim codes from the gains in dB at codes 0 and 31, measured with
     TS = TC = 8.
 
     TS sets the range and pivots the law about code 16, so its effect on
-    the code 16 level is left out here.
+    the code 16 level is left out here.  Code 16 moves by the chord's
+    step less bow_per_tc for each TC code.
     """
-    _check(g0, g31, target_range, tc_step_db, bow_db)
+    _check(g0, g31, target_range, tc_step_db, bow_db, bow_per_tc)
     measured_range = g31 - g0
     if measured_range <= 0:
         raise ValueError(f"gain does not rise from code 0 to code 31 "
                          f"({g0:.3f} dB to {g31:.3f} dB)")
-    if tc_step_db <= 0:
-        raise ValueError(f"tc_step_db must be positive, got {tc_step_db}")
+    if tc_step_db - bow_per_tc <= 0:
+        raise ValueError(f"the code-16 step per TC code must be positive, got "
+                         f"{tc_step_db - bow_per_tc}")
 
     ts_raw = CODE_MID + TS_SPAN * (target_range / measured_range - 1.0)
-    tc_raw = CODE_MID - level16(g0, g31, bow_db) / tc_step_db
+    tc_raw = CODE_MID - level16(g0, g31, bow_db) / (tc_step_db - bow_per_tc)
     ts, ts_clamped = _code(ts_raw)
     tc, tc_clamped = _code(tc_raw)
     return Trim(ts, tc, ts_clamped, tc_clamped, ts_raw, tc_raw)
@@ -125,7 +131,7 @@ def refine_ts(first_ts, range_before, range_after, target_range=TARGET_RANGE):
 # Second pass of TC
 # ----------------------------------------------------------------------
 
-def refine(first, before, after, tc_step_db=TC_STEP, bow_db=0.0):
+def refine(first, before, after, tc_step_db=TC_STEP, bow_db=0.0, bow_per_tc=0.0):
     """Correct TC once the first-pass codes have been loaded.
 
     `before` holds (g0, g31) measured with TC = 8 and the TS of `first`,
@@ -134,17 +140,18 @@ def refine(first, before, after, tc_step_db=TC_STEP, bow_db=0.0):
     was left at 8, or the observed step is not plausible, the nominal step
     is used. TS is kept from `first`.
     """
-    _check(*before, *after, tc_step_db, bow_db)
-    if tc_step_db <= 0:
-        raise ValueError(f"tc_step_db must be positive, got {tc_step_db}")
+    _check(*before, *after, tc_step_db, bow_db, bow_per_tc)
+    nominal = tc_step_db - bow_per_tc
+    if nominal <= 0:
+        raise ValueError(f"the code-16 step per TC code must be positive, got {nominal}")
     level_before = level16(*before, bow_db)
-    level_after = level16(*after, bow_db)
+    level_after = level16(*after, bow_db, first.tc, bow_per_tc)
 
-    step = tc_step_db
+    step = nominal
     if first.tc != CODE_MID:
         observed = (level_after - level_before) / (first.tc - CODE_MID)
         low, high = STEP_PLAUSIBLE
-        if low * tc_step_db <= observed <= high * tc_step_db:
+        if low * nominal <= observed <= high * nominal:
             step = observed
 
     tc_raw = first.tc - level_after / step
