@@ -22,6 +22,7 @@ from hamvari import line, raw, response, thd, trim  # noqa: E402
 TRIM_TEMP    = 27
 TRIM_VDD     = 1.2
 IIN_DC       = 40e-6
+ICONST       = 10e-6     # nominal; a row's iconst parameter replaces it
 THD_FREQ     = 10e6
 THD_PERIODS  = 10
 NOISE_FREQ   = 10e6
@@ -83,6 +84,7 @@ def deck(title, temp, vdd, body, control, code=16, ts=8, tc=8):
         f".include {ROOT / 'cells' / 'hamvari_top.spice'}",
         f".temp {temp}",
         f".param vdd={vdd}",
+        f".param iconst={float(os.environ.get('SIGNOFF_ICONST', ICONST)):g}",
         f".param {params}",
         f".include {ROOT / 'benches' / 'fixture.inc'}",
         f".include {ROOT / 'benches' / 'pins_dc.inc'}",
@@ -202,7 +204,8 @@ def gains(name, codes, ts, tc, temp, vdd):
                   op_check(f"op{code}"),
                   "ac lin 1 1e6 1e6",
                   "let gain = db(i(VIL))",
-                  f'echo "result gain{code} = $&gain"']
+                  f'echo "result gain{code} = $&gain"',
+                  "destroy all"]
     text = deck(name, temp, vdd, f"IIN vtia IN dc {IIN_DC} ac 1", "\n".join(steps),
                 ts=ts, tc=tc)
     results = run(name, text)
@@ -266,6 +269,24 @@ def bench_code16(codes):
     temp, vdd = corner()
     table = gains("code16", [16], codes.ts, codes.tc, temp, vdd)
     print(f"gain_db = {table[16]:.4f}")
+
+
+def bench_vin(codes):
+    """Input voltage at codes 0, 16 and 31; gains() fails the run outside
+    the input window, so a part that leaves it has no figure."""
+    temp, vdd = corner()
+    steps = []
+    for code in (0, 16, 31):
+        steps += [set_code(code, codes.ts, codes.tc, vdd), "op", op_check(f"op{code}")]
+    results = run("vin", deck("vin", temp, vdd, f"IIN vtia IN dc {IIN_DC}", "\n".join(steps),
+                              ts=codes.ts, tc=codes.tc))
+    values = []
+    for code in (0, 16, 31):
+        check_op(results, f"op{code}", "vin")
+        values.append(need(results, f"op{code}_vin", "vin"))
+        print(f"vin_code{code:02d}_v = {values[-1]:.4f}")
+    print(f"vin_max_v = {max(values):.4f}")
+    print(f"vin_min_v = {min(values):.4f}")
 
 
 def bench_ac(codes):
@@ -341,6 +362,7 @@ BENCHES = {
     "gainlaw": bench_gainlaw,
     "code16":  bench_code16,
     "code16_offset": bench_code16,
+    "vin":     bench_vin,
     "ac":      bench_ac,
     "thd":     bench_thd,
     "noise":   bench_noise,

@@ -5,6 +5,7 @@ Hamvari untrimmed code-16 gain
 
 .include cells/hamvari_top.spice
 .include benches/fixture.inc
+.param iconst=10u
 .include benches/pins_dc.inc
 .include benches/nodeset.inc
 .param d0=0 d1=0 d2=0 d3=0 d4=1 ts0=0 ts1=0 ts2=0 ts3=1 tc0=0 tc1=0 tc2=0 tc3=1

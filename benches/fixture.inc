@@ -10,8 +10,8 @@ VTIA    vtia   0    0.78
 RTIA    IN     vtia 20k
 CTIA    IN     vtia 50f
 
-* ICONST, 10 uA with 1 MOhm and 100 fF
-IICON   0      ICONST 10u
+* ICONST, 10 uA with 1 MOhm and 100 fF; the deck sets iconst
+IICON   0      ICONST 'iconst'
 RICON   ICONST 0      1meg
 CICON   ICONST 0      100f
 

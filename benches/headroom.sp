@@ -5,10 +5,13 @@ Hamvari saturation margins at codes 0 and 31
 * Margins are VDS less the model's VDS,sat, in mV.  Unit U00 of the DAC
 * carries bit 0, so it sits on VCP at code 31 and on VCN at code 0, the
 * highest node in each case.  The TC cases load the centre trim at its
-* ends on top of the extreme codes.
+* ends on top of the extreme codes.  Run it with --schematic: the DAC's units
+* have their schematic names only there, and the margins are DC, which an
+* extraction of capacitance leaves unchanged.
 
 .include cells/hamvari_top.spice
 .include benches/fixture.inc
+.param iconst=10u
 .include benches/pins_dc.inc
 .include benches/nodeset.inc
 .param d0=0 d1=0 d2=0 d3=0 d4=0 ts0=0 ts1=0 ts2=0 ts3=1 tc0=0 tc1=0 tc2=0 tc3=1

@@ -11,6 +11,7 @@ Hamvari whole circuit from a supply ramp, then codes 0, 16 and 31
 
 .include cells/hamvari_top.spice
 .include benches/fixture.inc
+.param iconst=10u
 .include benches/nodeset.inc
 
 .param ramp_us=10

@@ -19,6 +19,11 @@ SWITCH = (2, 0.13, 1)     # PMOS steering switch
 # untrimmed range at TS = 8 lands near the 13.3 dB target
 SEGMENTS = 11
 
+# dummies of the layout: the ring of units around the 8 x 4 array and one
+# segment at each end of the resistor row
+RING_UNITS = 28
+END_SEGMENTS = 2
+
 
 def build():
     n = Netlist()
@@ -44,15 +49,18 @@ def build():
     n.mos("U31", "u31", "PG", "VDD", "VDD", "p", *UNIT)
     n.mos("U31N", "VCN", "VSS", "u31", "VDD", "p", *SWITCH)
 
+    n.rule("Dummy units, every terminal on VDD")
+    for k in range(RING_UNITS):
+        n.mos(f"UD{k:02d}", "VDD", "VDD", "VDD", "VDD", "p", *UNIT)
+
     n.rule(f"Resistor pair, {SEGMENTS} segments each side")
     for side, out in (("p", "VCP"), ("n", "VCN")):
         nodes = [out] + [f"r{side}{k}" for k in range(1, SEGMENTS)] + ["VMID"]
         for k in range(SEGMENTS):
             r(f"XR{side.upper()}{k} {nodes[k]:<5} {nodes[k + 1]:<5} VSS rppd "
               f"w=1u l=5u b=0")
-    r("XCW_vcp VCP  VSS cparasitic c=20f")
-    r("XCW_vcn VCN  VSS cparasitic c=20f")
-    r("XCW_pg  PG   VSS cparasitic c=30f")
+    for k in range(END_SEGMENTS):
+        r(f"XRD{k} VSS   VSS   VSS rppd w=1u l=5u b=0  $ dummy")
     r()
     r(".ends hamvari_dac")
     return "\n".join(n.lines) + "\n"

@@ -9,10 +9,10 @@
 .subckt hamvari_cascode IN OUT D1 D2 G VCP VCN VBN VDD VSS
 
 * cascodes
-XMC1  IN  VCN D1 D1 sg13_lv_nmos w=80u l=0.2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; 80 um at 40 uA, the replica's current density
-XMC2  OUT VCP D2 D2 sg13_lv_nmos w=80u l=0.2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; L 0.2 against DIBL from OUT, weak inversion at 86 uA
-XIW1  D1  VDD VSS isolbox w=14u l=10u  ; p-well around 8 fingers of 10 um
-XIW2  D2  VDD VSS isolbox w=14u l=10u
+XMC1  IN  VCN D1 D1 sg13_lv_nmos w=50u l=0.2u ng=4 as=13.25p ad=9.5p ps=77.12u pd=51.52u  ; 0.8 uA/um at 40 uA, the replica's density; small drain on IN
+XMC2  OUT VCP D2 D2 sg13_lv_nmos w=50u l=0.2u ng=4 as=13.25p ad=9.5p ps=77.12u pd=51.52u  ; equal to MC1, L 0.2 against DIBL from OUT
+XIW1  D1  VDD VSS isolbox w=9u l=12.5u  ; p-well around 4 fingers of 12.5 um
+XIW2  D2  VDD VSS isolbox w=9u l=12.5u
 
 * input-loop compensation
 * CD1 sets the second pole of the input loop at D1 for up to 0.6 dB of
@@ -25,7 +25,7 @@ XRLS1 IN   ls1  VSS rppd w=0.5u l=35u b=0  ; 4 x 18 kOhm, 0.41 V at 5.5 uA
 XRLS2 ls1  ls2  VSS rppd w=0.5u l=35u b=0
 XRLS3 ls2  ls3  VSS rppd w=0.5u l=35u b=0
 XRLS4 ls3  G    VSS rppd w=0.5u l=35u b=0
-XCLS  IN   G    cap_cmim w=30u l=30u  ; 1.35 pF, keeps G on IN above the RLS pole
+XCLS  IN   G    cap_cmim w=42u l=42u  ; 2.7 pF, holds G on IN well inside the signal band
 
 * level-shift sink, five and a half PTAT units
 XMLS1 G VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; bias unit

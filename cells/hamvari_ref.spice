@@ -147,12 +147,17 @@ XMDBC10    ICONST VBC    VSS    VSS   sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.
 * -----------------------------------------------------------------------------
 * Constant current into the replica
 * -----------------------------------------------------------------------------
-* XMCSINK is cascoded from VREF, so its VDS stays near 0.3 V instead of
+* The sink that sets VDS0 is a two-by-two stack of the VBC unit, so that
+* its mismatch to the 10-unit diode moves VDS0 by about 5 mV rather than 10.
+* The sink is cascoded from VREF, so its VDS stays near 0.3 V instead of
 * following VDD through CGATE.  That loop has a false state with VREF at zero
 * (seen at ss -40 C).  XMRKICK pulls CGATE down until VREF turns XMRSENSE on,
 * and XMRPULL is a 1/32 copy of a mirror unit, so it draws 13 to 30 nA.
 
-XMCSINK    CSINK  VBC    VSS    VSS   sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one VBC unit, 1 uA
+XMCSINKA1  CSINK  VBC    CSA    VSS   sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 x 2 stack of the VBC unit, 1 uA at 4x area
+XMCSINKA2  CSA    VBC    VSS    VSS   sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCSINKB1  CSINK  VBC    CSB    VSS   sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCSINKB2  CSB    VBC    VSS    VSS   sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCCASC    CGATE  VREF   CSINK  VSS   sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sets CSINK 0.29 to 0.34 V
 XMCDIODE1  CGATE  CGATE  VDD    VDD   sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit PMOS, 0.5 uA each
 XMCDIODE2  CGATE  CGATE  VDD    VDD   sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -179,7 +184,7 @@ XMRKICK    CGATE  RSTART VSS    VSS   sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad
 * the isolbox p-well near -6 V.  Benches must use .option noopiter or a
 * nodeset on VDS0.
 
-XMREPLICA  VREF   VREF   VDS0   VDS0  sg13_lv_nmos w=10u l=0.2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ one finger of MC1 at its 5 uA
+XMREPLICA  VREF   VREF   VDS0   VDS0  sg13_lv_nmos w=6.25u l=0.2u ng=1 as=2.125p ad=2.125p ps=13.18u pd=13.18u  $ MC1's 0.8 uA/um at 5 uA
 XIREPLICA  VDS0   VDD    VSS  isolbox w=14u l=6u
 
 * PTAT share, 3 half units

@@ -23,7 +23,7 @@ COLUMNS = ["mc1_margin", "mc2_margin", "dac_margin", "vds_m1", "vds_m2"]
 
 
 def run(corner, at):
-    command = ["signoff", "sim", CONFIG, "headroom", "--corner", corner]
+    command = ["signoff", "sim", CONFIG, "headroom", "--schematic", "--corner", corner]
     if at:
         command += ["--at", at]
     done = subprocess.run(command, capture_output=True, text=True)

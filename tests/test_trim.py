@@ -167,6 +167,41 @@ def test_trim_without_bow_leaves_code_16_high():
     assert part.gain(16, second.ts, second.tc) > 0.5 * part.tc_step
 
 
+@dataclass
+class ShrinkingBowPart(BowedPart):
+    """A bowed law whose bow falls by `shrink` dB for each TC code above 8,
+    as a VC shift carries code 31 up the steep end of the law."""
+
+    shrink: float = 0.04
+
+    def gain(self, code, ts=8, tc=8):
+        arch = 1 - ((code - 15.5) / 15.5) ** 2
+        return super().gain(code, ts, tc) - self.shrink * (tc - 8) * arch
+
+
+def test_shrinking_bow_is_taken_out():
+    part = ShrinkingBowPart(slope=0.42, level=-1.0, bow=0.2, shrink=0.04)
+    first = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP, bow_db=part.bow,
+                       bow_per_tc=part.shrink)
+    second = trim.refine(first, part.measure(), part.measure(first.ts, first.tc),
+                         tc_step_db=NOMINAL_STEP, bow_db=part.bow, bow_per_tc=part.shrink)
+    assert second.tc == part.best_tc() == 13
+    assert abs(part.gain(16, second.ts, second.tc)) <= 0.5 * (part.tc_step - part.shrink)
+
+
+def test_fixed_bow_misses_a_shrinking_one():
+    part = ShrinkingBowPart(slope=0.42, level=-1.0, bow=0.2, shrink=0.04)
+    first = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP, bow_db=part.bow)
+    second = trim.refine(first, part.measure(), part.measure(first.ts, first.tc),
+                         tc_step_db=NOMINAL_STEP, bow_db=part.bow)
+    assert second.tc < part.best_tc()
+
+
+def test_bow_per_tc_as_large_as_the_step_is_refused():
+    with pytest.raises(ValueError):
+        trim.solve(-6.5, 6.5, tc_step_db=0.2, bow_per_tc=0.2)
+
+
 # ----------------------------------------------------------------------
 # Second pass of TS
 # ----------------------------------------------------------------------
