@@ -60,7 +60,7 @@ layout-png: $(GDS)
 # core characterisation at the three corners and both temperature ends
 core: $(VENV)/ready
 	@for corner in $(CORNERS); do for temp in -40 27 105; do \
-	  signoff sim $(CONFIG) core --corner $$corner --at temp=$$temp || exit 1; \
+	  signoff sim $(CONFIG) core --schematic --corner $$corner --at temp=$$temp || exit 1; \
 	done; done
 
 # saturation margins of the cascodes and DAC units, and VIN

@@ -4,7 +4,9 @@
 * =============================================================================
 * The bias here comes from bench sources, because this bench sizes the core
 * before the control path exists.  VDS0 follows the law of the reference:
-* 0.2466 V constant plus 0.089 V times T/300.15 K.
+* 0.2466 V constant plus 0.089 V times T/300.15 K.  It probes the quad's
+* devices by name, so it runs with --schematic; the drawn quad's own bench
+* measures the extracted gate node.
 
 .param vc=0 vgs1=0.4 vdsx=0.33
 
@@ -25,7 +27,7 @@ IBN   0    VBN 1u
 XMBN  VBN  VBN 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 BVDS0 vds0 0 V='0.2466 + 0.089*(temper+273.15)/300.15'
 IREP  VDD  rep 4.375u
-XMREP rep rep vds0 vds0 sg13_lv_nmos w=10u l=0.2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMREP rep rep vds0 vds0 sg13_lv_nmos w=6.25u l=0.2u ng=1 as=2.125p ad=2.125p ps=13.18u pd=13.18u
 ECP   VCP  0 rep 0 1
 ECN   VCN  0 rep 0 1
 VCP   vcpx VCP  'vc'

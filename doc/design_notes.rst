@@ -5,10 +5,11 @@ Hamvari design notes
 1. Core characterisation
 ========================
 
-Every figure in these notes comes from the schematic, with junction
-areas and the kit's wire loads; nothing has been drawn, extracted or
-modelled yet.  The core figures below are from ``make core`` on the
-current netlists.  The core bench measures the mirror pair and cascodes
+Each figure in these notes names its run and says whether the drawn
+cells (quad, DAC array, buffer) were simulated from their extraction or
+everything from the schematic.  Nothing is modelled yet.  The core figures
+below are from ``make core`` on the schematic of the current netlists; the
+bench probes the quad's devices by name, so it runs with ``--schematic``.  The core bench measures the mirror pair and cascodes
 before the control path is involved.  Its bias comes from
 bench sources, VDS0 follows the law of the reference (0.2466 V plus
 0.089 V times T/300.15 K) and M1 runs at its working current of 35 to
@@ -61,18 +62,20 @@ side, L = 0.13 um) beside the device sweep of the plan, which used one
      - 0.380
      - 0.310
    * - slope through the cascodes, core bench (dB/V of VC)
-     - 31.0
-     - 29.8
-     - 27.3
+     - 30.3
+     - 29.0
+     - 26.6
 
 Alpha is a little lower than the plan's at every VDS, because M1 and M2
 carry 35 to 86 uA rather than 2 uA, and it falls by 15% from -40 to
 105 C along the VDS0 law at tt.  The capacitance from the operating point
-is 162 to 181 fF on G and 113 to 115 fF on IN over the three corners and
-both temperature ends, against 0.25 pF budgeted for the two nodes
-together; the TIA's 50 fF comes on top.  The gain at VC = 0
-(``division_db``, the source division) is -0.34 dB at ff, -0.51 dB at tt
-and -0.64 to -0.71 dB at ss, nearly flat over temperature.
+is 162 to 181 fF on G (with a 12 fF wiring estimate) and 96 to 98 fF on
+IN over the three corners and all three temperatures, against 0.25 pF
+budgeted for the two nodes together; the TIA's 50 fF comes on top.  The
+drawn quad's own bench reads 179 to 180 fF on G from its extraction
+(``signoff run signoff/hamvari_quad.toml``).  The gain at VC = 0
+(``division_db``, the source division) is -0.30 to -0.32 dB at ff,
+-0.46 to -0.48 dB at tt and -0.60 to -0.66 dB at ss.
 
 2. Design choices that differ from the plan
 ===========================================
@@ -102,13 +105,13 @@ point of a scratch run of the top level at tt and -40 C.
        the law error after trim is 0.30 dB at worst over the corners.
    * - MC1, MC2
      - 75 um each
-     - 80 um each at L = 0.2 um, so the replica in the reference runs at
-       MC1's current density.  A 100 fF cap_cmim on D1 (CD1) places the
-       input loop's second pole for up to 0.6 dB of peaking at code 31.
-       MC1 at 160 um had done that with its own well and junctions, but
-       it also put 50 fF more on IN; CD1 with MC1 at 80 um lifted the
-       ss 105 C bandwidth from 411 to 452 MHz.  With the later changes
-       to VDS0, the blend and the level shift it reads 430 MHz.
+     - 50 um each at L = 0.2 um (four fingers of 12.5 um), with the
+       replica in the reference at 6.25 um so that it runs at MC1's
+       current density of 0.8 uA/um.  A 100 fF cap_cmim on D1 (CD1)
+       places the input loop's second pole, and CLS is 2.7 pF.  At 80 um
+       the ss 105 C bandwidth read 413 MHz once the quad was extracted;
+       the narrower cascodes take 17 fF off IN and, with the larger CLS,
+       give 441 MHz (section 5).
    * - unit current
      - PTAT
      - one PTAT and fifteen constant 1/32-unit subs in the blend, because
@@ -140,13 +143,27 @@ point of a scratch run of the top level at tt and -40 C.
        step, TS again from the step the part showed, TC from the
        nominal step, TC again from the step the part showed.  The target
        is 13.3 dB at 27 C and 1.2 V, and the chord through codes 0 and 31
-       is aimed 0.13 dB below 0 dB, the law's bow at code 16 at tt.  The
+       is aimed 0.13 dB below 0 dB, the law's bow at code 16 at tt, less
+       0.025 dB for each TC code above 8.  The
        trimmed range falls by up to 0.6 dB at -40 C and by about 0.2 dB
        at 1.08 V.
    * - isolated wells
      - none on D1, D2
-     - the kit's isolbox at 14 um by 10 um on D1 and on D2, the size of
+     - the kit's isolbox at 9 um by 12.5 um on D1 and on D2, the size of
        each cascode's well.
+   * - centre trim
+     - ICONST less a PTAT share
+     - half of 1.44 Ic less 0.64 Ip into each of the 16 cells, 0.45,
+       0.41 and 0.37 uA at -40, 27 and 105 C (tt operating point), so the
+       correction of a threshold offset follows its 1/T drift.  A TC code
+       moves the chord through codes 0 and 31 by about 0.20 dB and code 16
+       by 0.025 dB less, because the bow shrinks as VC moves up the law;
+       the trim carries both.
+   * - VDS0 sink
+     - one VBC unit
+     - a two-by-two stack of the VBC unit, four times the area, so its
+       mismatch moves VDS0 about half as much.  ICONST is accepted within
+       10% of 10 uA.
 
 3. Design failures
 ==================
@@ -209,24 +226,112 @@ was checked with the bench named.
      - Not traced further.
      - Gear integration in every deck.
 
-4. Open risks
-=============
+   * - A part with a planted two-sigma offset read -0.28 dB at code 16
+       at ff after trim (``code16_offset``).
+     - The trim predicted code 16 from the chord with a fixed bow, but
+       the bow shrinks by about 0.025 dB for each TC code above 8
+       (scratch runs of codes 0, 16 and 31 at TC = 6 to 12, tt 27 C).
+     - The trim carries the shrinking bow, and the centre-trim current
+       follows the offset's drift.  The offset part reads -0.215 to
+       +0.181 dB.
+   * - The bandwidth fell from 430 to 413 MHz at ss 105 C when the quad
+       was simulated from its extraction (``ac``).
+     - The extraction splits every unit into one-finger devices, whose
+       gate capacitance is about 8 fF above the schematic's, and its
+       wiring adds 11 fF on G.
+     - Equal 50 um cascodes and a 2.7 pF CLS (section 5).
+   * - A gain-law run took 2 GB and ran for minutes once an operating
+       point was added before each of the 32 ac runs.
+     - ngspice keeps every plot of a run.
+     - The after-trim decks destroy their plots after each code.
+   * - Benches stopped with "no such device" on the drawn cells.
+     - Extraction renumbers devices, and the benches probed M1's VDS and
+       the DAC's top unit by name.
+     - The input voltage is read from the operating point, the planted
+       offset finds M2's units in whatever netlist is under test, and
+       ``make headroom`` and ``make core`` run on the schematic, whose DC
+       state equals the capacitance-only extraction's.
 
-The figures in this section are from the CI run of 2026-12-25 and from
-``make headroom`` on the current schematic, except where a scratch run is
-named.  The bandwidth at code 31 is 430 MHz at ss 105 C on the schematic, 7%
-above the specification's 400 MHz, and the row is judged on an extracted
-layout.  The levers left are CD1, the load resistor and IIN.
+4. Drawn cells
+==============
 
-``make headroom`` (``doc/headroom.txt``, TS = 8, TC = 8 and the TC ends)
-shows two margins at or below zero that no row catches yet.  MC1 sits
-5 mV below VDS,sat at code 0 at ff 105 C (55 mV below with TC = 0),
-because VIN sits only 0.1 V above D1 there.  The DAC unit of bit 0 keeps
-1 mV at ss 105 C, code 31, TC = 15.  The gain-law rows pass at these
-points, because the input loop holds M1's current whatever MC1 does and
-only the top unit loses a little current.  Both are listed in
-``signoff/pending``.  A larger level shift would help MC1 but takes VIN
-towards the TIA's 0.90 V ceiling at ss, where it already reaches 0.88 V.
+The quad, the DAC's unit array with RP and RN, and the buffer are drawn by
+one klayout.db script each under ``layout/``, from the kit's PCells.  Each
+passes the kit's KLayout DRC, matches its schematic in LVS and is simulated
+from its capacitance extraction in every row of the macro.  The traps met
+while drawing are listed below.
+
+- The nmos and pmos PCells draw no gate contact, so the scripts add a poly
+  head or bar with contacts 0.25 um from the active area (Cnt.e).
+- The PCells' 0.16 um source and drain strips are too narrow for Via1, so
+  a 0.21 um by 0.29 um Metal1 pad is drawn under each via (V1.c).
+- Abutted ptap1 and ntap1 PCells put their contacts 0.14 um apart (Cnt.b
+  needs 0.18 um), so tie columns stop short of each other and Metal1
+  bridges the gap.
+- A lone Metal2 pad of 0.29 um by 0.29 um under a Via1 and Via2 stack
+  breaks M2.d (0.144 um^2), so such pads are 0.6 um long.
+- The SG13_dev library loads only under ``klayout -zz`` with KLAYOUT_PATH
+  set, and ``sys.exit`` with a message exits with code 0 there, so the
+  scripts raise an exception on an error.
+- Magic gives a shorted dummy the whole tie diffusion as its source area.
+  Its terminals are on one rail, so no current flows.
+
+hamvari_cascode stays a schematic, because Magic cannot extract the kit's
+isolbox, and the reference and the DAC's bias chain stay schematics with
+the kit's wire loads.
+
+5. Open risks and recorded attempts
+===================================
+
+``make headroom`` (``doc/headroom.txt``, schematic, DC) still shows two
+margins below the model's VDS,sat with the trim codes at their ends.  MC1
+sits 8 mV below at code 0 at ff 105 C and 42 mV below with TC = 0,
+because VIN sits only about 0.1 V above D1 there.  The DAC unit of bit 0
+sits 4.9 mV below at ss 105 C, code 31, TC = 15.  The gain-law, code-16
+and mismatch rows pass at these points, because the input loop holds M1's
+current whatever MC1 does and the top unit, still near 4 UT, loses little
+current.  VIN carries the 0.12 V spread of VGS1 between ss and ff at one
+temperature, while MC1 needs VIN above D1 at ff and the TIA needs it below
+0.90 V at ss, so no process-independent level shift serves both.  The
+three attempts are recorded in the table below, and the item stays in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Attempt (``make headroom`` unless named)
+     - MC1, ff 105 C, code 0, TC 8 / TC 0 (mV)
+     - DAC bit 0, ss 105 C, code 31, TC 8 / TC 15 (mV)
+     - Bandwidth, ss 105 C, extracted (MHz)
+   * - starting point (80 um cascodes, constant centre-trim current)
+     - -4.9 / -54.8
+     - 40.9 / 1.2
+     - 430 (schematic)
+   * - 1: centre-trim current falling with temperature, VDS0 sink at
+       four times the area
+     - 5.9 / -29.3
+     - 50.9 / 14.8
+     - 413
+   * - 2: cascodes at 40 um, replica 5 um, CD1 130 fF (scratch copy)
+     - -7.1 / -41.0
+     - 15.1 / -13.0
+     - 446
+   * - 3: cascodes at 50 um, replica 6.25 um, CLS 2.7 pF (the design)
+     - -8.0 / -42.2
+     - 26.1 / -4.9
+     - 441
+
+The bandwidth at code 31 is judged on the extracted core.  Attempt 1 left
+it at 413 MHz, 3% above the specification's 400 MHz, so the cascodes were
+narrowed at the cost of about 20 mV of the DAC's headroom.  Other levers
+were run on scratch copies at ss 105 C with the extracted quad: CD1 at
+70 fF (407 MHz), MC2 alone at 60 um (415 MHz), CLS at 2.7 pF alone
+(420 MHz), the quad at 70 um a side (VIN 0.92 V at ss 105 C, outside the
+input window) and the quad at 60 um a side (483 MHz on the schematic, but
+a range of 12.13 dB and a law error of 0.35 dB at ss -40 C).  The 600 MHz
+stretch row is out of reach of this input node, whose capacitance is set
+by the pair's overlap.
 
 The supply moves code 16 by about 0.12 dB between 1.08 and 1.32 V.  A
 scratch run with the load resistor on a fixed 1.2 V removed 90% of it:

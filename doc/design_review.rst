@@ -131,3 +131,78 @@ bandwidth and the mismatch rows from the clean-clone CI run of
        cascode's well (14 um by 10 um), so every schematic run carries
        it.
      - ``bandwidth`` and ``core_peaking`` rows
+
+2. Review of the first built circuit
+====================================
+
+The first whole circuit was reviewed again by reading its netlists, benches
+and notes, and two crossings were simulated for it.  The findings are in the
+table below.  The failing cases are the review's hand analysis, except where
+a run is named.  The fixes were checked on the drawn and extracted core with
+``signoff sim`` of the named benches, in the runs of 2026-12-25 recorded in
+``doc/design_notes.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R8
+     - A part with a two-sigma M1/M2 offset is trimmed at 27 C.  The
+       offset in dB grows as 1/T, but a constant centre-trim current gives
+       a correction that is almost flat over temperature, so up to a
+       quarter of the offset returns at -40 C and 105 C.  With TC rounding,
+       the bow and the supply term the code-16 error could reach 0.44 dB.
+     - serious
+     - The centre-trim cell current follows the offset.  It is half of
+       1.44 Ic less 0.64 Ip, which reads 0.45, 0.41 and 0.37 uA at -40, 27
+       and 105 C (tt operating point).  The trim also models how the
+       law's bow at code 16 shrinks as TC moves VC (0.025 dB a code).  The
+       offset part reads -0.215 to +0.181 dB over both temperature ends
+       and both supply ends at all three corners.
+     - project row ``code16_gain_offset`` (planted +3.42 mV on every unit
+       of M2 in the bench's own runs); ``make trim``
+   * - R9
+     - VDS0 is ICONST times the absolute rppd, copied by one small sink
+       from a ten-unit diode (about 10 mV sigma), and no run crosses the
+       slow and fast MOS corners with the other resistor corner.
+     - serious
+     - The VDS0 sink is a two-by-two stack of the VBC unit (four times the
+       area).  The replica keeps MC1's current density (6.25 um at 5 uA),
+       because a wider one would shift D1 against D2.  The macro accepts
+       ICONST within 10% of 10 uA, and the gain law meets its rows at both
+       ends of that tolerance.  The crossings are run by ``make
+       crossings``.
+     - project rows ``gain_range_iconst`` and ``gain_law_error_iconst``
+       (9 and 11 uA, -40 and 105 C, every corner); ``make crossings``
+   * - R10
+     - VIN reaches 0.871 V at ss 1.08 V 105 C code 31, and the level
+       shift's mismatch puts some parts above the 0.90 V ceiling of the
+       input window, while the benches accepted VIN up to 1.10 V.
+     - serious
+     - Every after-trim run fails outside the input window of 0.65 to
+       0.90 V.  Over 20 seeds at ss 1.08 V 105 C the highest VIN is
+       0.895 V (sigma 11.8 mV).  The level-shift sink was not enlarged,
+       because its drains sit on G, whose capacitance sets the bandwidth.
+     - project row ``input_voltage`` (20 seeds, after trim)
+   * - R11
+     - The start-up figure probed only the beta multiplier's branch, so a
+       VREF loop held in its zero state would still pass.
+     - moderate
+     - The tran bench reads the VBN branch, VREF and VMID, and
+       ``settle_us`` is the slowest of the three.  VMID is the slowest,
+       3.1 us at ss -40 C with the 1 us ramp.
+     - ``startup`` row at both ramps; the planted start-up fault
+   * - R12
+     - The stability deck had no node sets and no operating-point check,
+       so a phase margin could be printed for a false state of the
+       isolated wells.
+     - moderate
+     - The deck sets the nodes as the other benches do and quits with an
+       error when VREF leaves 0.4 to 0.9 V, VDS0 leaves 0.2 to 0.5 V or
+       VMID is more than 40 mV from VREF.
+     - ``buffer_stability`` row, ff 1.32 V 105 C among its points
