@@ -22,7 +22,7 @@ PYTHON_EXE     ?= python3
 KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all gaintable check test signoff layout layout-png core headroom plots clean
+.PHONY: all gaintable check test signoff layout layout-png core headroom trim crossings plots clean
 
 all: gaintable
 
@@ -66,6 +66,14 @@ core: $(VENV)/ready
 # saturation margins of the cascodes and DAC units, and VIN
 headroom: $(VENV)/ready
 	$(PYTHON) scripts/headroom.py
+
+# production trim over 20 fixed-seed instances, every corner, into doc/trim.txt
+trim: $(VENV)/ready $(GDS)
+	$(PYTHON) scripts/trim_study.py
+
+# short benches at the process and passive crossings, into doc/crossings.txt
+crossings: $(VENV)/ready $(GDS)
+	$(PYTHON) scripts/crossings.py
 
 # datasheet curves into doc/, with matplotlib
 plots: $(VENV)/ready

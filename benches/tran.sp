@@ -59,7 +59,7 @@ set filetype=binary
 write op.raw @n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids] v(xtop.vref) v(xtop.vmid)
 
 * all nodes from zero
-tran 5n 45u 0 5n uic
+tran 2n 45u 0 2n uic
 write tran.raw @n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids] vil#branch v(xtop.vref) v(xtop.vmid)
 .endc
 .end

@@ -20,18 +20,18 @@ The gain element is the all-NMOS tunable-gain cascode mirror of H. Faraji Baghta
                         +-----------------+   common-centroid quad, L = 0.13 um
                                  VSS
 
-  D[4:0], TS[3:0], TC[3:0] ---> hamvari_dac ---> VCP, VCN about VMID
+  D[4:0], TS[3:0], TC[3:0] ---> hamvari_dac_bias, hamvari_dac ---> VCP, VCN about VMID
   ICONST ---> hamvari_ref ---> VBN, VBC, VREF ---> hamvari_ota (unity gain) ---> VMID
 ```
 
-The table below lists the leaf cells. Each is one hand-written ngspice subcircuit in `cells/`, except `hamvari_dac.spice` and `hamvari_dac_bias.spice`, which `cells/gen_hamvari_dac.py` and `cells/gen_hamvari_dac_bias.py` write from their device tables.
+The table below lists the leaf cells. Each is one hand-written ngspice subcircuit in `cells/`, except `hamvari_dac.spice` and `hamvari_dac_bias.spice`, which `cells/gen_hamvari_dac.py` and `cells/gen_hamvari_dac_bias.py` write from their device tables. The quad, the DAC array and the buffer are drawn (section 3) and simulated from their extraction in every row; hamvari_cascode stays a schematic, because Magic cannot extract the kit's isolbox, and the reference and the DAC's bias chain stay schematics with the kit's wire loads.
 
 | Cell | Contents |
 |---|---|
 | hamvari_quad | M1 and M2, eight 20 um units at L = 0.13 um in a common-centroid quad with dummies |
-| hamvari_cascode | MC1 and MC2 (80 um, L = 0.2 um) in isolated p-wells with bulk on source, the input loop's compensation cap on D1, level shift RLS with CLS, the PTAT sink ILS |
+| hamvari_cascode | MC1 and MC2 (50 um, L = 0.2 um) in isolated p-wells with bulk on source, the input loop's compensation cap on D1, level shift RLS with CLS (2.7 pF), the PTAT sink ILS |
 | hamvari_dac | the drawn array: 32 PMOS unit sources with their steering switches and the rppd pair RP, RN to VMID |
-| hamvari_dac_bias | the DAC's bias and trim chain: bit drivers, the unit diode, two 16-unit sinks, the filter caps, 4-bit slope trim, 4-bit centre trim from ICONST, the PTAT code-16 skew |
+| hamvari_dac_bias | the DAC's bias and trim chain: bit drivers, the unit diode, two 16-unit sinks, the filter caps, 4-bit slope trim, 4-bit centre trim whose current (1.44 ICONST/10 less 0.64 of the PTAT unit, halved) follows an offset's 1/T drift, the PTAT code-16 skew |
 | hamvari_ota | five-transistor OTA with an NMOS pair, in unity gain at the top level |
 | hamvari_ref | weak-inversion beta multiplier with start-up, its rppd matched to the DAC's, PTAT biases, VREF with the VDS0 law |
 
