@@ -70,9 +70,27 @@ The two curves below come from `make plots` on the schematic: the trimmed gain l
 
 ![Gain against frequency](doc/ac_response.png)
 
-The model, logic, reset and flow rows have no bench yet. They, the parts that are not built (the behavioural model, the control logic and its flow, the layouts, the planted faults and `make trim`) and two saturation margins that `make headroom` shows at the trim codes' ends are listed with their reasons in `signoff/pending`. Design notes, with the characterisation of the core and each design failure, are in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
+## 3 Layout
 
-## 3 Use
+The quad, the DAC's unit array with its resistor pair and the buffer are drawn by one klayout.db script each under `layout/` (`make layout` writes `build/gds/CELL.gds`), from the kit's own PCells. The quad is a common-centroid pair of rows, A B B A over B A A B, with a dummy unit at each end. The DAC's 32 units are placed so that every bit's units share the array's centre, inside a ring of dummy units, and RP and RN are interdigitated with a dummy segment at each end. The buffer's input pair and mirror are each drawn as D A B B A D. Each cell has its own configuration of kind analog with one row on the block alone, and every row of the macro simulates its capacitance extraction. The table below holds the layout figures of the CI run named in section 2; the last two columns are printed by the layout scripts for this datasheet and are not a DRC.
+
+| Cell | Size (um) | DRC | LVS | Extracted wiring (fF) | Own row | Largest distance from N+ outside a well to a substrate tie (um) | Smallest space beside a wide Metal1 line (um) |
+|---|---|---|---|---|---|---|---|
+LAYOUT_ROWS
+
+No cell has a wide line on Metal2 to Metal5 or TopMetal2. The DAC array has no N+ area outside a well, since all its transistors are PMOS. hamvari_cascode stays a schematic because Magic cannot extract the kit's isolbox, and the reference and the DAC's bias chain stay schematics with the kit's wire loads.
+
+![hamvari_quad](doc/layout_hamvari_quad.png)
+
+![hamvari_dac](doc/layout_hamvari_dac.png)
+
+![hamvari_ota](doc/layout_hamvari_ota.png)
+
+## 4 Open items
+
+The model, logic, reset and flow rows have no bench yet. They, the parts that are not built (the behavioural model, the control logic and its flow, and their planted faults), the full run of `make trim` and two saturation margins that `make headroom` shows at the trim codes' ends are listed with their reasons in `signoff/pending`. Design notes, with the characterisation of the core, the drawn cells, each design failure and the recorded attempts, are in `doc/design_notes.rst`, and the reviews are in `doc/design_review.rst`.
+
+## 5 Use
 
 Two commands set up and run everything on a fresh machine with the tools below.
 
@@ -81,6 +99,17 @@ Two commands set up and run everything on a fresh machine with the tools below.
 | `make` | the main job: the trimmed gain table of codes 0 to 31 at the typical corner and -40, 27 and 105 C |
 | `make check` | the tests: pytest on the measurement package, then `signoff run` on each configuration in `signoff/`, and the list in `signoff/pending` |
 
-Both make the Python packages that the project imports (numpy and pytest) in a venv under `build/`, so an empty HOME will do, and `.ci/run` calls `make check`. `make core` runs the core characterisation, `make headroom` prints the saturation margins into `doc/headroom.txt`, and `make plots` draws the curves in `doc/` (it adds matplotlib to the venv).
+Both make the Python packages that the project imports (numpy and pytest) in a venv under `build/`, so an empty HOME will do, and `.ci/run` calls `make check`, which also draws the cells first. The targets in the table below run outside CI, and each records its result in `doc/`.
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, GNU make and the sign-off command `signoff`. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+| Command | What it does |
+|---|---|
+| `make layout` | the drawn cells' GDS under `build/gds/`; `make layout-png` draws their pictures in `doc/` |
+| `make core` | the core characterisation at the three corners and -40, 27 and 105 C |
+| `make headroom` | the saturation margins of the cascodes and the DAC's top unit into `doc/headroom.txt` |
+| `make crossings` | the short benches at the crossings of process and passives into `doc/crossings.txt` |
+| `make trim` | the production trim of 20 fixed-seed mismatch instances, rechecked at every corner, into `doc/trim.txt` |
+| `make plots` | the datasheet curves in `doc/` (it adds matplotlib to the venv) |
+
+ICONST must be 10 uA within 10%; the benches drive it from 1 MOhm and 100 fF. The part is trimmed at its own ICONST, and the gain law meets its rows at 9 and 11 uA.
+
+The project needs ngspice 45, KLayout with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, GNU make and the sign-off command `signoff`. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
