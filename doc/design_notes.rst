@@ -333,6 +333,15 @@ a range of 12.13 dB and a law error of 0.35 dB at ss -40 C).  The 600 MHz
 stretch row is out of reach of this input node, whose capacitance is set
 by the pair's overlap.
 
+``make crossings`` (slow MOS with low-resistance passives at 1.08 V and
+-40 C, fast MOS with high-resistance passives at 1.08 V and 105 C, and sf
+and fs at 27 C) and ``make trim`` (20 fixed-seed instances at the three
+corners) are written but have not been run on the final circuit, so
+``doc/crossings.txt`` and ``doc/trim.txt`` do not exist yet.  Both stay in
+``signoff/pending``.  A trial of the crossings script at the slow crossing
+on an earlier state of the circuit met every row, and the transient there
+aborted with a 5 ns step, so the tran bench keeps its 2 ns step.
+
 The supply moves code 16 by about 0.12 dB between 1.08 and 1.32 V.  A
 scratch run with the load resistor on a fixed 1.2 V removed 90% of it:
 D2 follows OUT by 2.7% through MC2's output conductance, and L from 0.2
