@@ -39,32 +39,34 @@ The table below lists the leaf cells. Each is one hand-written ngspice subcircui
 
 ## 2 Results
 
-The table below holds the specification's rows as the clean-clone CI run of 2026-12-25 measured them (`signoff run signoff/hamvari.toml`). Every figure comes from the schematic with junction areas and the kit's wire loads; nothing has been drawn, extracted or modelled yet. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first.
+The table below holds every row as the clean-clone CI run of 2026-12-25 on commit 3747a82 measured it (`signoff run signoff/hamvari.toml`, 52 minutes on 8 cores). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows below the locked ones are the project's own. The model, logic, reset and flow rows have no bench yet and are pending. The two stretch rows miss, as the plan expected (bandwidth 441 MHz against 600 MHz).
 
-| Row | Quantity | Limit | Worst figure | Where |
-|---|---|---|---|---|
-| gain_range | Gain range, codes 0 to 31, after trim | at least 12 dB | 12.43 dB | ss, 1.08 V, -40 C |
-| gain_law_error | Gain-law error from the best-fit dB line | at most 0.5 dB | 0.30 dB | ss, 1.08 V, -40 C |
-| code16_gain | Code 16 over supply and temperature | -0.3 to 0.3 dB | -0.17 dB | ff, 1.08 V, 105 C |
-| gain_range_mismatch | Gain range, five mismatch seeds, tt | at least 12 dB | 12.72 dB | 105 C |
-| gain_law_error_mismatch | Gain-law error, five mismatch seeds, tt | at most 0.5 dB | 0.34 dB | -40 C |
-| code16_gain_mismatch | Code 16, five mismatch seeds, tt | -0.3 to 0.3 dB | -0.27 dB | 1.08 V, 105 C |
-| code16_sigma_untrimmed | Untrimmed code-16 sigma, 20 seeds (stretch) | at most 0.3 dB | 0.38 dB, missed | tt |
-| bandwidth | -3 dB bandwidth at code 31 | at least 400 MHz | 430 MHz | ss, 1.08 V, 105 C |
-| bandwidth_stretch | -3 dB bandwidth at code 31 (stretch) | at least 600 MHz | 430 MHz, missed | ss, 1.08 V, 105 C |
-| core_peaking | Peaking at codes 0 and 31 | at most 1 dB | 0.61 dB | ss, 1.08 V, 105 C |
-| thd | THD at 10 MHz, 8 uA peak, code 31 | at most -40 dBc | -44.1 dBc | ss, 1.08 V, -40 C |
-| input_noise | Input noise at 10 MHz, code 31 | at most 15 pA/rtHz | 5.8 pA/rtHz | ff, 1.32 V, 105 C |
-| power | Power at code 31 | at most 0.4 mW | 0.185 mW | tt, 1.2 V, 27 C |
-| function_tt | Whole circuit, untrimmed range from a supply ramp | at least 12 dB | 14.17 dB | tt, 1.2 V, 27 C |
-| function | Whole circuit, smaller of the two half-range steps | at least 4 dB | 5.95 dB | ss, 1.08 V, -40 C |
-| startup | Start-up after a 1 or 10 us supply ramp | at most 20 us | 2.2 us | ss, 1.08 V, -40 C |
-| buffer_stability | Phase margin of the VMID buffer loop | at least 60 deg | 118 deg | ff, 1.32 V, 105 C |
-| gain_range_mismatch_corners | Gain range, five mismatch seeds, ss and ff (project row) | at least 12 dB | 12.16 dB | ss, 1.08 V, -40 C |
-| gain_law_error_mismatch_corners | Gain-law error, five mismatch seeds, ss and ff (project row) | at most 0.5 dB | 0.34 dB | ss, 1.08 V, -40 C |
-| code16_gain_mismatch_corners | Code 16, five mismatch seeds, ss and ff (project row) | -0.3 to 0.3 dB | 0.28 dB | ss, 1.32 V, -40 C |
+| Row | Worst figure and where | Verdict |
+|---|---|---|
+| gain_range | 12.2733 dB (at least 12) at ss_1v08_m40c temp=-40; 9 values from 12.273 to 13.503 | met |
+| gain_law_error | 0.2985 dB (at most 0.5) at ss_1v08_m40c temp=-40; 9 values from 0.097 to 0.2985 | met |
+| code16_gain | -0.2147 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=-40 vdd=1.08; 27 values from -0.2147 to 0.1267 | met |
+| gain_range_mismatch | 12.6941 dB (at least 12) at tt_1v20_27c temp=-40 sample 1; 15 values from 12.694 to 13.413 | met |
+| gain_law_error_mismatch | 0.3518 dB (at most 0.5) at tt_1v20_27c temp=-40 sample 5; 15 values from 0.092 to 0.3518 | met |
+| code16_gain_mismatch | -0.1579 dB (at least -0.3, at most 0.3) at tt_1v20_27c temp=-40 vdd=1.08 sample 4; 30 values from -0.1579 to 0.1038 | met |
+| bandwidth | 441.01 MHz (at least 400) at ss_1v08_m40c temp=105; 6 values from 441.01 to 668.4 | met |
+| core_peaking | 0.504 dB (at most 1) at ss_1v08_m40c temp=105; 6 values from 0.127 to 0.504 | met |
+| thd | -43.97 dBc (at most -40) at ss_1v08_m40c; 3 values from -53.14 to -43.97 | met |
+| input_noise | 5.285 pA/rtHz (at most 15) at ff_1v32_105c; 3 values from 4.895 to 5.285 | met |
+| power | 0.1834 mW (at most 0.4) at tt_1v20_27c | met |
+| function_tt | 14.046 dB (at least 12) at tt_1v20_27c ramp_us=10 | met |
+| function | 5.853 dB (at least 4) at ss_1v08_m40c ramp_us=10; 3 values from 5.853 to 6.684 | met |
+| startup | 3.095 us (at most 20) at ss_1v08_m40c ramp_us=1; 6 values from 0.031 to 3.095 | met |
+| buffer_stability | 118.976 deg (at least 60) at ff_1v32_105c temp=105; 6 values from 118.98 to 123.63 | met |
+| gain_range_mismatch_corners | 12.0459 dB (at least 12) at ss_1v08_m40c temp=-40 sample 1; 20 values from 12.046 to 13.615 | met |
+| gain_law_error_mismatch_corners | 0.3594 dB (at most 0.5) at ff_1v32_105c temp=-40 sample 5; 20 values from 0.113 to 0.3594 | met |
+| code16_gain_mismatch_corners | -0.2715 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=-40 vdd=1.08 sample 4; 40 values from -0.2715 to 0.2526 | met |
+| code16_gain_offset | -0.2149 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=105 vdd=1.08; 12 values from -0.2149 to 0.1809 | met |
+| input_voltage | 0.8868 V (at most 0.9) at ss_1v08_m40c temp=105 sample 12; 20 values from 0.8451 to 0.8868 | met |
+| gain_range_iconst | 12.2397 dB (at least 12) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 12.24 to 13.377 | met |
+| gain_law_error_iconst | 0.3033 dB (at most 0.5) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 0.0821 to 0.3033 | met |
 
-The two curves below come from `make plots` on the schematic: the trimmed gain law of codes 0 to 31 at tt and 1.2 V with its distance from the best-fit line (the `gainlaw` bench), and the current gain against frequency at codes 0 and 31 at ss and 1.08 V (the `ac` bench).
+The curves below come from `make plots` on the schematic of an earlier state of the circuit and have not been redrawn yet: the trimmed gain law at tt and 1.2 V, and the current gain against frequency at codes 0 and 31 at ss and 1.08 V.
 
 ![Trimmed gain law](doc/gain_law.png)
 
@@ -76,7 +78,9 @@ The quad, the DAC's unit array with its resistor pair and the buffer are drawn b
 
 | Cell | Size (um) | DRC | LVS | Extracted wiring (fF) | Own row | Largest distance from N+ outside a well to a substrate tie (um) | Smallest space beside a wide Metal1 line (um) |
 |---|---|---|---|---|---|---|---|
-LAYOUT_ROWS
+| hamvari_quad | 26.84 x 7.72 | 0 errors | 12 devices, 4 ports match | 39.4 | gate capacitance 180.5 fF (at most 200) | 3.0 | 0.570 |
+| hamvari_dac | 99.55 x 86.43 | 0 errors | 147 devices, 16 ports match | 929.9 | mid-scale INL -0.132 LSB (within 0.5) | no N+ outside a well | 0.655 |
+| hamvari_ota | 37.08 x 49.03 | 0 errors | 22 devices, 6 ports match | 88.1 | offset 2.71 mV (within 30) | 12.0 | 0.770 |
 
 No cell has a wide line on Metal2 to Metal5 or TopMetal2. The DAC array has no N+ area outside a well, since all its transistors are PMOS. hamvari_cascode stays a schematic because Magic cannot extract the kit's isolbox, and the reference and the DAC's bias chain stay schematics with the kit's wire loads.
 
