@@ -112,11 +112,15 @@ def set_code(code, ts, tc, vdd):
                      for source, level in zip(PIN_SOURCES, levels))
 
 
-def op_check(tag):
-    """DC state of the operating point just computed; IN must be saved."""
+def op_check(tag, plot=None):
+    """DC state of the operating point just computed; IN must be saved.
+    After an AC analysis the node voltages are phasors, so the input's DC
+    level is read from the kept operating-point plot; a device's [ids] is
+    its DC state either way."""
+    vin = f"{plot}.v(IN)" if plot else "v(IN)"
     return "\n".join([
         "let iout_dc = @n.xtop.xcasc.xmc2.nsg13_lv_nmos[ids]",
-        "let vin_dc = v(IN)",
+        f"let vin_dc = {vin}",
         f'echo "result {tag}_iout = $&iout_dc"',
         f'echo "result {tag}_vin = $&vin_dc"',
     ])
@@ -124,7 +128,9 @@ def op_check(tag):
 
 def m2_units(netlist):
     """Instance names of M2's units in the quad of the netlist under test,
-    the schematic or the extraction: MOS devices whose drain is D2."""
+    the schematic or the extraction: MOS devices with D2 on a diffusion.
+    Extraction names either diffusion of a finger its drain, so D2 may sit
+    in the source place."""
     names, inside = [], False
     for row in pathlib.Path(netlist).read_text().splitlines():
         words = row.split()
@@ -137,7 +143,8 @@ def m2_units(netlist):
             inside = False
             continue
         if inside and words[0][0] in "xX" and len(words) > 5 \
-                and words[1].lower() == "d2" and words[5].lower() == "sg13_lv_nmos":
+                and "d2" in (words[1].lower(), words[3].lower()) \
+                and words[5].lower() == "sg13_lv_nmos":
             names.append(words[0].lower())
     if not names:
         raise BenchError("no unit of M2 found in the quad of the netlist")
@@ -197,14 +204,16 @@ def check_op(results, tag, name):
 # -----------------------------------------------------------------------------
 
 def gains(name, codes, ts, tc, temp, vdd):
-    steps = []
+    """Gain at each code.  The AC analysis solves its own operating point;
+    keepopinfo keeps it as the plot op1, so the DC check reads it there
+    rather than from a second solution of the same point."""
+    steps = ["option keepopinfo"]
     for code in codes:
         steps += [set_code(code, ts, tc, vdd),
-                  "op",
-                  op_check(f"op{code}"),
                   "ac lin 1 1e6 1e6",
                   "let gain = db(i(VIL))",
                   f'echo "result gain{code} = $&gain"',
+                  op_check(f"op{code}", plot="op1"),
                   "destroy all"]
     text = deck(name, temp, vdd, f"IIN vtia IN dc {IIN_DC} ac 1", "\n".join(steps),
                 ts=ts, tc=tc)

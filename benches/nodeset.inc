@@ -15,3 +15,10 @@
 .nodeset v(xtop.xref.pgate)='vdd-0.39' v(xtop.pg)='vdd-0.275'
 .nodeset v(xtop.xdacb.gp)='vdd-0.274' v(xtop.xdacb.gc)='vdd-0.275'
 .nodeset v(xtop.xdacb.gb)='vdd-0.35' v(xtop.xota.mirror)='vdd-0.41'
+
+* The start-up pull-up stack of the reference (six 20 um PMOS in series,
+* tens of nA) with START held low by the running core.  Without these
+* values Newton gave up at most points and every operating point went
+* through gmin stepping, eight times the iterations at ff (tt 27 C values).
+.nodeset v(xtop.xref.pull1)='vdd-0.075' v(xtop.xref.pull2)='vdd-0.157' v(xtop.xref.pull3)='vdd-0.248'
+.nodeset v(xtop.xref.pull4)='vdd-0.355' v(xtop.xref.pull5)='vdd-0.494'

@@ -58,8 +58,9 @@ op
 set filetype=binary
 write op.raw @n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids] v(xtop.vref) v(xtop.vmid)
 
-* all nodes from zero
-tran 2n 45u 0 2n uic
+* all nodes from zero; the first step is 0.1 ns, because a 2 ns first step
+* stopped with a time step too small at ff 105 C with wcs passives
+tran 0.1n 45u 0 2n uic
 write tran.raw @n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids] vil#branch v(xtop.vref) v(xtop.vmid)
 .endc
 .end

@@ -232,8 +232,9 @@ was checked with the bench named.
        the bow shrinks by about 0.025 dB for each TC code above 8
        (scratch runs of codes 0, 16 and 31 at TC = 6 to 12, tt 27 C).
      - The trim carries the shrinking bow, and the centre-trim current
-       follows the offset's drift.  The offset part reads -0.215 to
-       +0.181 dB.
+       follows the offset's drift.  The offset part then read -0.215 to
+       +0.181 dB, with the offset on half of M2's fingers (see the row
+       on the planted offset below).
    * - The bandwidth fell from 430 to 413 MHz at ss 105 C when the quad
        was simulated from its extraction (``ac``).
      - The extraction splits every unit into one-finger devices, whose
@@ -251,6 +252,36 @@ was checked with the bench named.
        offset finds M2's units in whatever netlist is under test, and
        ``make headroom`` and ``make core`` run on the schematic, whose DC
        state equals the capacitance-only extraction's.
+   * - The planted two-sigma offset of ``code16_offset`` reached only
+       16 of M2's 32 fingers once the quad was simulated from its
+       extraction, so the bench tested about one sigma.
+     - Extraction names either diffusion of a finger its drain, and the
+       bench took a finger for M2 only when D2 was in the drain place.
+     - The bench takes every finger with D2 on either diffusion.  With
+       the whole offset the part reads -0.255 to -0.106 dB at tt,
+       -0.133 to +0.022 dB at ss and -0.242 to -0.087 dB at ff
+       (``signoff sim`` of ``code16_offset``, extracted quad, DAC array
+       and buffer).
+   * - The transient stopped with a time step too small at 0.6 ns, ff
+       1.08 V 105 C with wcs passives, 1 us ramp (``tran`` in ``make
+       crossings``).
+     - The run starts from all nodes at zero, and the first step of 2 ns
+       was too long for the first turn of the supply ramp.
+     - A first step of 0.1 ns; the 2 ns limit on the step stays.
+   * - Every after-trim operating point went through gmin stepping, and
+       each code's point was solved twice, once by ``op`` and again by the
+       AC analysis.  The spec check of hamvari took 3116 s in the
+       clean-clone CI run of commit 3747a82, on cores shared with other
+       runs.
+     - Newton gave up in the reference's start-up pull-up stack, six
+       long PMOS in series at tens of nA, whose nodes had no starting
+       value.
+     - Node sets for that stack, and the AC analysis keeps its operating
+       point (``keepopinfo``) for the DC check.  On the trim deck at ff
+       the iterations fell from 1980 to 252 with the node sets.  With
+       ``keepopinfo`` alone a point of ``code16_offset`` at ff took 23 to
+       26 s against 61 to 74 s before, on the same loaded machine, and
+       gave the same figures.
 
 4. Drawn cells
 ==============
@@ -350,3 +381,30 @@ to 0.5 um changed that by less than a fifth.
 The kit's rppd gives thermal noise in ``.noise`` (a single 1.49 kOhm
 rppd gave 4.96 nV/rtHz against 4.96 nV/rtHz for an ideal resistor,
 scratch run at 27 C).
+
+6. Planted faults
+=================
+
+Two faults are planted by patches in ``tests/faults/``, each applied by
+``signoff run`` to a copy of the project.
+
+* ``quad_m1_unit_on_d2``: one unit of M1 in the quad's layout script has
+  its drain on D2.  LVS of ``signoff/hamvari_quad.toml`` fails on it (M1
+  60 um against 80 um in the schematic).
+* ``ref_no_core_kick``: the gate of the beta multiplier's start-up device
+  XMKICK is wired to NGATE instead of START, so the kick never conducts.
+  It is aimed at the short start-up bench of the reference alone
+  (``benches/ref_startup.sp`` in ``signoff/hamvari_ref.toml``), whose row
+  gives the reference 5 us of the macro's 20 us.  There the faulty core
+  starts 9.7 to 11.1 us after the ramp at ss -40 C (0 to 1.6 us without
+  the fault).  The whole macro's ``tran`` bench with the same patch, run
+  once through ``signoff run --only faults`` on a copy, read 25 us (the
+  core never started within the window) at ss -40 C at both ramps, and
+  0.03 to 2.2 us at tt and ff.  Why the reference starts on its own but
+  not inside the macro was not traced; the macro keeps its kick, and its
+  startup row is met at every corner.
+
+The macro's start-up row is not the fault's target: with the fault listed
+in ``signoff/hamvari.toml``, ``signoff run --only faults`` also started a
+run of every row of the macro on a clean copy, which would double the time
+of CI.

@@ -162,8 +162,15 @@ a run is named.  The fixes were checked on the drawn and extracted core with
        1.44 Ic less 0.64 Ip, which reads 0.45, 0.41 and 0.37 uA at -40, 27
        and 105 C (tt operating point).  The trim also models how the
        law's bow at code 16 shrinks as TC moves VC (0.025 dB a code).  The
-       offset part reads -0.215 to +0.181 dB over both temperature ends
-       and both supply ends at all three corners.
+       offset part reads -0.255 to +0.022 dB over both temperature ends
+       and both supply ends at all three corners (``signoff sim`` of
+       ``code16_offset`` at each corner, quad, DAC array and buffer
+       extracted).  It sits below 0 dB at both temperature ends, so its
+       worst point, tt 105 C 1.08 V, lies 0.005 dB outside the 0.25 dB
+       design target and inside the row's 0.3 dB.  The untrimmed
+       code-16 sigma (stretch row) read 0.302 dB at tt over 20 samples in
+       the clean-clone CI run of commit 3747a82, against 0.38 dB before
+       the R8 and R9 repairs.
      - project row ``code16_gain_offset`` (planted +3.42 mV on every unit
        of M2 in the bench's own runs); ``make trim``
    * - R9
@@ -196,7 +203,9 @@ a run is named.  The fixes were checked on the drawn and extracted core with
      - The tran bench reads the VBN branch, VREF and VMID, and
        ``settle_us`` is the slowest of the three.  VMID is the slowest,
        3.1 us at ss -40 C with the 1 us ramp.
-     - ``startup`` row at both ramps; the planted start-up fault
+     - ``startup`` row at both ramps; the reference's own start-up row
+       (``signoff/hamvari_ref.toml``), which catches the planted fault
+       ``ref_no_core_kick``
    * - R12
      - The stability deck had no node sets and no operating-point check,
        so a phase margin could be printed for a false state of the

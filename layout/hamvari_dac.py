@@ -15,34 +15,12 @@ import sys
 
 import klayout.db as db
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path.append(os.path.join(KIT, "python"))
-sys.path.append(os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
 sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 from figures import print_figures  # noqa: E402
+from kit import LAYERS, ROOT  # noqa: E402
 
 CELL = "hamvari_dac"
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-# -----------------------------------------------------------------------------
-# Layers
-# -----------------------------------------------------------------------------
-
-LAYERS = {
-    "Activ":      (1, 0),
-    "GatPoly":    (5, 0),
-    "Cont":       (6, 0),
-    "Metal1":     (8, 0),
-    "Metal1.pin": (8, 2),
-    "Via1":       (19, 0),
-    "Metal2":     (10, 0),
-    "Via2":       (29, 0),
-    "Metal3":     (30, 0),
-    "Metal3.pin": (30, 2),
-    "NWell":      (31, 0),
-}
 
 # -----------------------------------------------------------------------------
 # Floorplan (um)

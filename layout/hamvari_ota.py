@@ -7,34 +7,16 @@ import sys
 
 import klayout.db as db
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path.append(os.path.join(KIT, "python"))
-sys.path.append(os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
 sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 from figures import print_figures  # noqa: E402
+from kit import LAYERS, ROOT  # noqa: E402
 
 CELL = "hamvari_ota"
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # -----------------------------------------------------------------------------
-# Layers and rules
+# Rules of the drawing (um)
 # -----------------------------------------------------------------------------
-
-LAYERS = {
-    "Activ":      (1, 0),
-    "GatPoly":    (5, 0),
-    "Cont":       (6, 0),
-    "Metal1":     (8, 0),
-    "Metal1.pin": (8, 2),
-    "Via1":       (19, 0),
-    "Metal2":     (10, 0),
-    "Metal2.pin": (10, 2),
-    "Via2":       (29, 0),
-    "Metal3":     (30, 0),
-    "NWell":      (31, 0),
-}
 
 CONT      = 0.16
 CONT_GAP  = 0.18

@@ -61,7 +61,7 @@ def plot_gain_law(corner):
     bottom.set_ylabel("from line (dB)")
     bottom.set_xlabel("code")
     bottom.grid(True)
-    top.set_title(f"Trimmed gain law, schematic, corner {corner}")
+    top.set_title(f"Trimmed gain law, drawn cells extracted, {corner}", fontsize="medium")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "gain_law.png", dpi=90)
 
@@ -83,7 +83,7 @@ def plot_response(corner):
     axis.set_xlim(1e6, 1e10)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("current gain (dB)")
-    axis.set_title(f"Gain against frequency, schematic, corner {corner}", fontsize="medium")
+    axis.set_title(f"Gain against frequency, drawn cells extracted, {corner}", fontsize="medium")
     axis.grid(True, which="both")
     axis.legend(fontsize="small")
     figure.tight_layout()

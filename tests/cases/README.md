@@ -11,3 +11,7 @@ The files that the deck and the tests write are listed in the table below.
 | `rc_divider_ascii.raw`  | ASCII raw file, operating point and ac plots (real and complex) |
 | `rc_divider_binary.raw` | Binary raw file, ac plot (complex), 1 MHz to 1 GHz              |
 | `garbled.raw`           | The ASCII file with its last 100 bytes cut off, which the reader must reject |
+
+## 2. Quad netlist
+
+`quad_extracted.spice` is the input of `tests/test_aftertrim.py`: a small quad in the form that the capacitance-only extraction writes, in which either diffusion of a finger may be named its drain. The planted-offset bench must find both of M2's fingers, X1 and X2, and no device of M1, the dummy or another subcircuit.
