@@ -364,14 +364,45 @@ a range of 12.13 dB and a law error of 0.35 dB at ss -40 C).  The 600 MHz
 stretch row is out of reach of this input node, whose capacitance is set
 by the pair's overlap.
 
-``make crossings`` (slow MOS with low-resistance passives at 1.08 V and
+``make crossings`` (``doc/crossings.txt``, commit ad27d0c, quad, DAC array
+and buffer extracted, headroom from the schematic) ran each bench once at
+four crossings: slow MOS with low-resistance passives at 1.08 V and
 -40 C, fast MOS with high-resistance passives at 1.08 V and 105 C, and sf
-and fs at 27 C) and ``make trim`` (20 fixed-seed instances at the three
-corners) are written but have not been run on the final circuit, so
-``doc/crossings.txt`` and ``doc/trim.txt`` do not exist yet.  Both stay in
-``signoff/pending``.  A trial of the crossings script at the slow crossing
-on an earlier state of the circuit met every row, and the transient there
-aborted with a 5 ns step, so the tran bench keeps its 2 ns step.
+and fs at 1.2 V and 27 C, with the mismatch rows' five samples.  Every
+binding row is met on the nominal part at every crossing.  With mismatch,
+one row misses:
+
+* slow crossing: ``gain_range_mismatch`` reads 11.939 dB at sample 1,
+  0.061 dB below its 12 dB.  The nominal part reads 12.292 dB, the law
+  error 0.441 dB at sample 4 (limit 0.5, design target 0.4) and code 16
+  -0.222 dB.  The item is listed in ``signoff/pending``
+  (``crossing-ss-bcs-range``).  Two trials were run on scratch copies
+  with ``signoff sim`` of ``gainlaw`` at this crossing (nominal part and
+  samples 1 and 2):
+
+  - the trim's range target at 27 C raised from 13.3 to 13.5 dB: the
+    same TS codes came out, since one TS code is 0.33 dB, and every
+    figure stayed the same;
+  - the unit-current blend made all constant (16 constant subs, no PTAT
+    sub): the nominal range rose from 12.292 to 12.528 dB and sample 1
+    from 11.939 to 12.101 dB, with law errors of 0.27 dB or less.  The
+    blend moves every row (a PTAT share of 1/16 is 1.6% of the unit
+    current at 105 C, about 0.2 dB of range there, where ``make trim``
+    reads 12.33 dB at worst), so it needs ``make trim``, ``make
+    crossings`` and the whole sign-off again, and it is not in this
+    state of the design.
+* fast crossing: range 12.343 dB and law error 0.172 dB with mismatch,
+  bandwidth 451 MHz.  MC1 sits 108.6 mV below VDS,sat at code 0 with
+  TC = 0 (schematic), the case of ``headroom-tc-ends``; no row fails
+  there.
+* sf and fs: range 13.09 dB or more and law error 0.203 dB or less with
+  mismatch, bandwidth 549 and 554 MHz.
+
+The untrimmed ``function_tt`` row (set for tt only) reads 11.63 dB at the
+slow crossing; start-up takes 3.0 us at most.  The first run of the
+crossings stopped at the fast crossing's transient (time step too small at
+0.6 ns); with the first step of 0.1 ns (section 3) the second run went
+through.
 
 The supply moves code 16 by about 0.12 dB between 1.08 and 1.32 V.  A
 scratch run with the load resistor on a fixed 1.2 V removed 90% of it:

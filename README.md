@@ -66,7 +66,7 @@ The table below holds every row as the clean-clone CI run of 2026-12-25 on commi
 | gain_range_iconst | 12.2397 dB (at least 12) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 12.24 to 13.377 | met |
 | gain_law_error_iconst | 0.3033 dB (at most 0.5) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 0.0821 to 0.3033 | met |
 
-The curves below come from `make plots` on the schematic of an earlier state of the circuit and have not been redrawn yet: the trimmed gain law at tt and 1.2 V, and the current gain against frequency at codes 0 and 31 at ss and 1.08 V.
+The curves below come from `make plots` at commit ad27d0c, with the quad, the DAC array and the buffer simulated from their extraction and the other cells from their schematics: the trimmed gain law at tt and 1.2 V with its distance from the fitted line, and the current gain against frequency at codes 0 and 31 at ss and 1.08 V.
 
 ![Trimmed gain law](doc/gain_law.png)
 
@@ -90,11 +90,17 @@ No cell has a wide line on Metal2 to Metal5 or TopMetal2. The DAC array has no N
 
 ![hamvari_ota](doc/layout_hamvari_ota.png)
 
-## 4 Open items
+The reference stays a schematic, but it has its own configuration, `signoff/hamvari_ref.toml`, with one row: the short start-up bench of the reference alone (`benches/ref_startup.sp`), which must settle within 5 us, a quarter of the macro's 20 us.
+
+## 4 Planted faults
+
+Two deliberate test bugs live as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and requires the named check to fail there. `quad_m1_unit_on_d2.patch` wires the drain of one M1 unit of the quad's layout script to D2, which LVS in `signoff/hamvari_quad.toml` must catch. `ref_no_core_kick.patch` wires the gate of the reference's start-up device to NGATE, so that the kick never conducts, which the reference's start-up row in `signoff/hamvari_ref.toml` must catch. The circuit fault that must move a figure of the model and the logic fault come with the model and the control logic.
+
+## 5 Open items
 
 The model, logic, reset and flow rows have no bench yet. They, the parts that are not built (the behavioural model, the control logic and its flow, and their planted faults), the full run of `make trim` and two saturation margins that `make headroom` shows at the trim codes' ends are listed with their reasons in `signoff/pending`. Design notes, with the characterisation of the core, the drawn cells, each design failure and the recorded attempts, are in `doc/design_notes.rst`, and the reviews are in `doc/design_review.rst`.
 
-## 5 Use
+## 6 Use
 
 Two commands set up and run everything on a fresh machine with the tools below.
 
