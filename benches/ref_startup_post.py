@@ -12,25 +12,16 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from hamvari import raw  # noqa: E402
-from tran_post import settling  # noqa: E402
+from tran_post import print_startup  # noqa: E402
 
-PROBES = ["v(vbn)", "v(vbc)", "v(vref)"]
+PROBES = {"vbn": "v(vbn)", "vbc": "v(vbc)", "vref": "v(vref)"}
 
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     ramp = float(os.environ["SIGNOFF_RAMP_US"]) * 1e-6
-    op = raw.read(folder / "ref_op.raw")[0]
-    plot = raw.read(folder / "ref_tran.raw")[0]
-    time = plot.data["time"]
-    times = {}
-    for probe in PROBES:
-        name = probe[2:-1]
-        target = op.data[probe][0]
-        times[name] = settling(time, plot.data[probe], target, ramp)
-        print(f"{name}_op = {target:.6g}")
-        print(f"settle_{name}_us = {times[name] * 1e6:.3f}")
-    print(f"settle_us = {max(times.values()) * 1e6:.3f}")
+    print_startup(raw.read(folder / "ref_op.raw")[0], raw.read(folder / "ref_tran.raw")[0],
+                  ramp, PROBES)
     return 0
 
 

@@ -49,6 +49,18 @@ def settling(time, value, target, ramp):
     return time[window][outside[-1] + 1] - ramp
 
 
+def print_startup(op, plot, ramp, probes):
+    """Print each probe's operating point and settling time, and the
+    slowest of them, which is the start-up figure."""
+    times = {}
+    for name, probe in probes.items():
+        target = op.data[probe][0]
+        times[name] = settling(plot.data["time"], plot.data[probe], target, ramp)
+        print(f"{name}_op = {target:.6g}")
+        print(f"settle_{name}_us = {times[name] * 1e6:.3f}")
+    print(f"settle_us = {max(times.values()) * 1e6:.3f}")
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     ramp = float(os.environ["SIGNOFF_RAMP_US"]) * 1e-6
@@ -57,14 +69,7 @@ def main():
     time = plot.data["time"]
     iout = plot.data["i(vil)"]
 
-    # start-up: the slowest loop sets the figure
-    times = {}
-    for name, probe in PROBES.items():
-        target = op.data[probe][0]
-        times[name] = settling(time, plot.data[probe], target, ramp)
-        print(f"{name}_op = {target:.6g}")
-        print(f"settle_{name}_us = {times[name] * 1e6:.3f}")
-    print(f"settle_us = {max(times.values()) * 1e6:.3f}")
+    print_startup(op, plot, ramp, PROBES)
     tsig = ramp + STARTUP_WINDOW
 
     # code steps

@@ -386,11 +386,19 @@ one row misses:
   - the unit-current blend made all constant (16 constant subs, no PTAT
     sub): the nominal range rose from 12.292 to 12.528 dB and sample 1
     from 11.939 to 12.101 dB, with law errors of 0.27 dB or less.  The
-    blend moves every row (a PTAT share of 1/16 is 1.6% of the unit
-    current at 105 C, about 0.2 dB of range there, where ``make trim``
-    reads 12.33 dB at worst), so it needs ``make trim``, ``make
-    crossings`` and the whole sign-off again, and it is not in this
-    state of the design.
+    same copy at the locked corners with five samples (``signoff sim`` of
+    ``gainlaw``) read 12.022 dB at ss -40 C sample 1 (12.046 dB before),
+    12.257 dB at tt 105 C and 12.179 dB at ff 105 C: the hot range fell
+    by about 0.2 dB and the worst cold sample did not rise, so the blend
+    was left as it is.
+
+  The worst instances are those that the trim leaves low at 27 C.  In
+  ``make trim`` the trimmed range at 27 C spreads from 12.97 to 13.42 dB
+  at ss over 20 instances against the 13.3 dB target, wider than one TS
+  code (0.33 dB); samples 13 and 16, which miss at -40 C, sat 0.32 and
+  0.26 dB below the target at 27 C.  The trim already measures the range
+  after its last TS code, so the next mend is in the trim: step TS up
+  once when that range is more than half a code below the target.
 * fast crossing: range 12.343 dB and law error 0.172 dB with mismatch,
   bandwidth 451 MHz.  MC1 sits 108.6 mV below VDS,sat at code 0 with
   TC = 0 (schematic), the case of ``headroom-tc-ends``; no row fails
@@ -403,6 +411,30 @@ slow crossing; start-up takes 3.0 us at most.  The first run of the
 crossings stopped at the fast crossing's transient (time step too small at
 0.6 ns); with the first step of 0.1 ns (section 3) the second run went
 through.
+
+``make trim`` (``doc/trim.txt``) trimmed 20 fixed-seed mismatch instances
+at each locked corner at 27 C and 1.2 V and read the trimmed range and
+law error at -40, 27 and 105 C and code 16 at the three temperatures and
+three supplies, with the quad, DAC array and buffer extracted.  It was run
+as ``scripts/trim_study.py --jobs 5`` (``make trim`` runs the same script
+with 6 jobs), from 20:02 to 21:42 on 2026-12-25 (6016 s).  The benches'
+operating-point reading and node sets changed in commit ad27d0c while it
+ran; the figures of a bench are the same either way (checked on
+``code16_offset`` at ff, section 3).  Five of the 60 instances miss a
+limit, all at -40 C:
+
+* ss, samples 13 and 16: range 11.950 and 11.995 dB, the same cold-range
+  shortfall as at the slow crossing;
+* ff, sample 14 (TS = 3, TC = 6): law error 0.618 dB, and code 16 at
+  -0.330 dB at 1.08 V;
+* ff, sample 20: code 16 at -0.308 dB at 1.08 V.
+
+Against the design targets, 9 of 20 ss instances read less than 12.3 dB
+at -40 C, and at ff 5 of 20 leave the 0.25 dB band of code 16.  At tt
+every instance meets every target (range 12.328 dB, law error 0.379 dB,
+code 16 -0.204 dB at worst).  The trim codes stay inside their ranges (no
+clamp in 60 instances; TS spans 2 to 12 and TC 2 to 11).  The misses are
+listed in ``signoff/pending`` (``trim-instances``).
 
 The supply moves code 16 by about 0.12 dB between 1.08 and 1.32 V.  A
 scratch run with the load resistor on a fixed 1.2 V removed 90% of it:

@@ -98,7 +98,7 @@ Two deliberate test bugs live as patches in `tests/faults/`, and `signoff run` a
 
 ## 5 Open items
 
-The model, logic, reset and flow rows have no bench yet. They, the parts that are not built (the behavioural model, the control logic and its flow, and their planted faults), the full run of `make trim` and two saturation margins that `make headroom` shows at the trim codes' ends are listed with their reasons in `signoff/pending`. Design notes, with the characterisation of the core, the drawn cells, each design failure and the recorded attempts, are in `doc/design_notes.rst`, and the reviews are in `doc/design_review.rst`.
+The model, logic, reset and flow rows have no bench yet. They, the parts that are not built (the behavioural model, the control logic and its flow, and their planted faults), two saturation margins that `make headroom` shows at the trim codes' ends, the five of 60 trimmed instances of `make trim` that miss a limit at -40 C (`doc/trim.txt`) and the gain range at the slow crossing of `make crossings` (`doc/crossings.txt`) are listed with their reasons in `signoff/pending`. Design notes, with the characterisation of the core, the drawn cells, each design failure and the recorded attempts, are in `doc/design_notes.rst`, and the reviews are in `doc/design_review.rst`.
 
 ## 6 Use
 
