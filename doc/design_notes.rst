@@ -272,7 +272,7 @@ was checked with the bench named.
        each code's point was solved twice, once by ``op`` and again by the
        AC analysis.  The spec check of hamvari took 3116 s in the
        clean-clone CI run of commit 3747a82, on cores shared with other
-       runs.
+       runs, and 1362 s in that of commit 7915aef after the fix.
      - Newton gave up in the reference's start-up pull-up stack, six
        long PMOS in series at tens of nA, whose nodes had no starting
        value.

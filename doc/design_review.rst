@@ -169,8 +169,8 @@ a run is named.  The fixes were checked on the drawn and extracted core with
        worst point, tt 105 C 1.08 V, lies 0.005 dB outside the 0.25 dB
        design target and inside the row's 0.3 dB.  The untrimmed
        code-16 sigma (stretch row) read 0.302 dB at tt over 20 samples in
-       the clean-clone CI run of commit 3747a82, against 0.38 dB before
-       the R8 and R9 repairs.
+       the clean-clone CI runs of commits 3747a82 and 7915aef, against
+       0.38 dB before the R8 and R9 repairs.
      - project row ``code16_gain_offset`` (planted +3.42 mV on every unit
        of M2 in the bench's own runs); ``make trim``
    * - R9
@@ -202,7 +202,8 @@ a run is named.  The fixes were checked on the drawn and extracted core with
      - moderate
      - The tran bench reads the VBN branch, VREF and VMID, and
        ``settle_us`` is the slowest of the three.  VMID is the slowest,
-       3.1 us at ss -40 C with the 1 us ramp.
+       3.25 us at ss -40 C with the 1 us ramp (clean-clone CI run of
+       commit 7915aef).
      - ``startup`` row at both ramps; the reference's own start-up row
        (``signoff/hamvari_ref.toml``), which catches the planted fault
        ``ref_no_core_kick``

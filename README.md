@@ -39,7 +39,7 @@ The table below lists the leaf cells. Each is one hand-written ngspice subcircui
 
 ## 2 Results
 
-The table below holds every row as the clean-clone CI run of 2026-12-25 on commit 3747a82 measured it (`signoff run signoff/hamvari.toml`, 52 minutes on 8 cores). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows below the locked ones are the project's own. The model, logic, reset and flow rows have no bench yet and are pending. The two stretch rows miss, as the plan expected (bandwidth 441 MHz against 600 MHz).
+The table below holds every row as the clean-clone CI run of 2026-12-25 on commit 7915aef measured it (`signoff run signoff/hamvari.toml`, whose spec check took 1362 s; the whole of `.ci/run` took 1406 s on 8 cores, which other runs shared for its first half). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows below the locked ones are the project's own. The model, logic, reset and flow rows have no bench yet and are pending. The two stretch rows miss, as the plan expected (bandwidth 441 MHz against 600 MHz).
 
 | Row | Worst figure and where | Verdict |
 |---|---|---|
@@ -56,12 +56,12 @@ The table below holds every row as the clean-clone CI run of 2026-12-25 on commi
 | power | 0.1834 mW (at most 0.4) at tt_1v20_27c | met |
 | function_tt | 14.046 dB (at least 12) at tt_1v20_27c ramp_us=10 | met |
 | function | 5.853 dB (at least 4) at ss_1v08_m40c ramp_us=10; 3 values from 5.853 to 6.684 | met |
-| startup | 3.095 us (at most 20) at ss_1v08_m40c ramp_us=1; 6 values from 0.031 to 3.095 | met |
+| startup | 3.249 us (at most 20) at ss_1v08_m40c ramp_us=1; 6 values from 0.031 to 3.249 | met |
 | buffer_stability | 118.976 deg (at least 60) at ff_1v32_105c temp=105; 6 values from 118.98 to 123.63 | met |
 | gain_range_mismatch_corners | 12.0459 dB (at least 12) at ss_1v08_m40c temp=-40 sample 1; 20 values from 12.046 to 13.615 | met |
 | gain_law_error_mismatch_corners | 0.3594 dB (at most 0.5) at ff_1v32_105c temp=-40 sample 5; 20 values from 0.113 to 0.3594 | met |
 | code16_gain_mismatch_corners | -0.2715 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=-40 vdd=1.08 sample 4; 40 values from -0.2715 to 0.2526 | met |
-| code16_gain_offset | -0.2149 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=105 vdd=1.08; 12 values from -0.2149 to 0.1809 | met |
+| code16_gain_offset | -0.2546 dB (at least -0.3, at most 0.3) at tt_1v20_27c temp=105 vdd=1.08; 12 values from -0.2546 to 0.0219 | met |
 | input_voltage | 0.8868 V (at most 0.9) at ss_1v08_m40c temp=105 sample 12; 20 values from 0.8451 to 0.8868 | met |
 | gain_range_iconst | 12.2397 dB (at least 12) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 12.24 to 13.377 | met |
 | gain_law_error_iconst | 0.3033 dB (at most 0.5) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 0.0821 to 0.3033 | met |
