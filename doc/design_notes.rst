@@ -145,8 +145,9 @@ point of a scratch run of the top level at tt and -40 C.
        is 13.3 dB at 27 C and 1.2 V, and the chord through codes 0 and 31
        is aimed 0.13 dB below 0 dB, the law's bow at code 16 at tt, less
        0.025 dB for each TC code above 8.  The
-       trimmed range falls by up to 0.6 dB at -40 C and by about 0.2 dB
-       at 1.08 V.
+       trimmed range falls by about 0.2 dB at 1.08 V, and from 27 to
+       -40 C by 0.85 dB on the nominal part at ss and by up to 1.03 dB
+       over the instances of ``make trim`` there.
    * - isolated wells
      - none on D1, D2
      - the kit's isolbox at 9 um by 12.5 um on D1 and on D2, the size of
@@ -364,8 +365,10 @@ a range of 12.13 dB and a law error of 0.35 dB at ss -40 C).  The 600 MHz
 stretch row is out of reach of this input node, whose capacitance is set
 by the pair's overlap.
 
-``make crossings`` (``doc/crossings.txt``, commit ad27d0c, quad, DAC array
-and buffer extracted, headroom from the schematic) ran each bench once at
+``make crossings`` (``doc/crossings.txt``; run as ``scripts/crossings.py
+--jobs 3`` on the tree of commit ad27d0c, whose start-up node sets were
+added while it ran, which moves no figure; quad, DAC array and buffer
+extracted, headroom from the schematic) ran each bench once at
 four crossings: slow MOS with low-resistance passives at 1.08 V and
 -40 C, fast MOS with high-resistance passives at 1.08 V and 105 C, and sf
 and fs at 1.2 V and 27 C, with the mismatch rows' five samples.  Every
@@ -376,9 +379,9 @@ one row misses:
   0.061 dB below its 12 dB.  The nominal part reads 12.292 dB, the law
   error 0.441 dB at sample 4 (limit 0.5, design target 0.4) and code 16
   -0.222 dB.  The item is listed in ``signoff/pending``
-  (``crossing-ss-bcs-range``).  Two trials were run on scratch copies
-  with ``signoff sim`` of ``gainlaw`` at this crossing (nominal part and
-  samples 1 and 2):
+  (``crossing-ss-bcs-range``).  Three trials were run, the first two on
+  scratch copies with ``signoff sim`` of ``gainlaw`` at this crossing
+  (nominal part and samples 1 and 2):
 
   - the trim's range target at 27 C raised from 13.3 to 13.5 dB: the
     same TS codes came out, since one TS code is 0.33 dB, and every
@@ -390,15 +393,22 @@ one row misses:
     ``gainlaw``) read 12.022 dB at ss -40 C sample 1 (12.046 dB before),
     12.257 dB at tt 105 C and 12.179 dB at ff 105 C: the hot range fell
     by about 0.2 dB and the worst cold sample did not rise, so the blend
-    was left as it is.
+    was left as it is;
+  - the last TS code rounded up rather than to the nearest, so that no
+    part leaves the trim below the 13.3 dB target at 27 C and 1.2 V
+    (sample 13 of ``make trim`` at ss had been left 0.15 dB below it
+    there, and read 0.17 dB lower again at 1.08 V).  On a scratch
+    copy at ss -40 C with 16 samples every range passed (12.046 dB at
+    worst) and the law error stayed at 0.415 dB.  At the slow crossing,
+    in a ``make crossings`` run on the same change, sample 1 stayed at
+    11.939 dB, and sample 4, whose range rose from 12.52 to 13.11 dB,
+    read a law error of 0.635 dB against 0.441 dB.  The change was
+    reverted and its runs were stopped.
 
-  The worst instances are those that the trim leaves low at 27 C.  In
-  ``make trim`` the trimmed range at 27 C spreads from 12.97 to 13.42 dB
-  at ss over 20 instances against the 13.3 dB target, wider than one TS
-  code (0.33 dB); samples 13 and 16, which miss at -40 C, sat 0.32 and
-  0.26 dB below the target at 27 C.  The trim already measures the range
-  after its last TS code, so the next mend is in the trim: step TS up
-  once when that range is more than half a code below the target.
+  After these three trials the cold range of some parts and their law
+  error pull against each other.  The likely link is M1's headroom at
+  code 31 when cold, which a larger VC span uses up; ``make headroom``
+  was not run on these samples.
 * fast crossing: range 12.343 dB and law error 0.172 dB with mismatch,
   bandwidth 451 MHz.  MC1 sits 108.6 mV below VDS,sat at code 0 with
   TC = 0 (schematic), the case of ``headroom-tc-ends``; no row fails
