@@ -39,7 +39,7 @@ The table below lists the leaf cells. Each is one hand-written ngspice subcircui
 
 ## 2 Results
 
-The table below holds every row as the clean-clone CI run of 2026-12-25 on commit 7915aef measured it (`signoff run signoff/hamvari.toml`, whose spec check took 1362 s; the whole of `.ci/run` took 1406 s on 8 cores, which other runs shared for its first half; a later clean-clone run on commit a150774, whose changes since are text only, gave the same figures in 958 s with the cores to itself). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows below the locked ones are the project's own. The model, logic, reset and flow rows have no bench yet and are pending. The two stretch rows miss, as the plan expected (bandwidth 441 MHz against 600 MHz).
+The table below holds every row as the clean-clone CI run of 2026-12-25 on commit 7915aef measured it (`signoff run signoff/hamvari.toml`, whose spec check took 1362 s; the whole of `.ci/run` took 1406 s on 8 cores, which other runs shared for its first half; a later clean-clone run on commit a150774 gave the same figures in 958 s with the cores to itself). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows below the locked ones are the project's own. The model, logic, reset and flow rows have no bench yet and are pending. The two stretch rows miss, as the plan expected (bandwidth 441 MHz against 600 MHz).
 
 | Row | Worst figure and where | Verdict |
 |---|---|---|
