@@ -436,7 +436,13 @@ limit, all at -40 C:
 * ss, samples 13 and 16: range 11.950 and 11.995 dB, the same cold-range
   shortfall as at the slow crossing;
 * ff, sample 14 (TS = 3, TC = 6): law error 0.618 dB, and code 16 at
-  -0.330 dB at 1.08 V;
+  -0.330 dB at 1.08 V.  A rerun of this sample at ff -40 C (``signoff
+  sim`` of ``gainlaw`` with 14 samples, commit a150774) shows the law
+  rising by 0.68 and 0.89 dB over its last two steps against about
+  0.41 dB a step below code 28.  That expansion at the top codes points
+  to M1 leaving saturation at code 31 when cold, the same limit that the
+  trials on the cold range met; it was not confirmed with ``make
+  headroom``;
 * ff, sample 20: code 16 at -0.308 dB at 1.08 V.
 
 Against the design targets, 9 of 20 ss instances read less than 12.3 dB
