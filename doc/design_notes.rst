@@ -439,7 +439,7 @@ limit, all at -40 C:
   -0.330 dB at 1.08 V.  A rerun of this sample at ff -40 C (``signoff
   sim`` of ``gainlaw`` with 14 samples, commit a150774) shows the law
   rising by 0.68 and 0.89 dB over its last two steps against about
-  0.41 dB a step below code 28.  That expansion at the top codes points
+  0.42 dB a step up to code 27.  That expansion at the top codes points
   to M1 leaving saturation at code 31 when cold, the same limit that the
   trials on the cold range met; it was not confirmed with ``make
   headroom``;
