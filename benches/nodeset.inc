@@ -17,8 +17,8 @@
 .nodeset v(xtop.xdacb.gb)='vdd-0.35' v(xtop.xota.mirror)='vdd-0.41'
 
 * The start-up pull-up stack of the reference (six 20 um PMOS in series,
-* tens of nA) with START held low by the running core.  Without these
-* values Newton gave up at most points and every operating point went
-* through gmin stepping, eight times the iterations at ff (tt 27 C values).
+* tens of nA) with START held low by the running core (values of tt at
+* 27 C).  Without them Newton gave up on the trim decks and went through
+* gmin stepping: 1980 iterations against 252 on one at ff.
 .nodeset v(xtop.xref.pull1)='vdd-0.075' v(xtop.xref.pull2)='vdd-0.157' v(xtop.xref.pull3)='vdd-0.248'
 .nodeset v(xtop.xref.pull4)='vdd-0.355' v(xtop.xref.pull5)='vdd-0.494'

@@ -147,7 +147,7 @@ point of a scratch run of the top level at tt and -40 C.
        0.025 dB for each TC code above 8.  The
        trimmed range falls by about 0.2 dB at 1.08 V, and from 27 to
        -40 C by 0.85 dB on the nominal part at ss and by up to 1.03 dB
-       over the instances of ``make trim`` there.
+       over the instances there (``make trim``, drawn cells extracted).
    * - isolated wells
      - none on D1, D2
      - the kit's isolbox at 9 um by 12.5 um on D1 and on D2, the size of
@@ -278,8 +278,10 @@ was checked with the bench named.
        long PMOS in series at tens of nA, whose nodes had no starting
        value.
      - Node sets for that stack, and the AC analysis keeps its operating
-       point (``keepopinfo``) for the DC check.  On the trim deck at ff
-       the iterations fell from 1980 to 252 with the node sets.  With
+       point (``keepopinfo``) for the DC check.  On a trim deck of
+       ``code16_offset`` at ff (drawn cells extracted, ngspice's own
+       iteration count) the iterations fell from 1980 to 252 with the
+       node sets.  With
        ``keepopinfo`` alone a point of ``code16_offset`` at ff took 23 to
        26 s against 61 to 74 s before, on the same loaded machine, and
        gave the same figures.
@@ -437,7 +439,8 @@ limit, all at -40 C:
   shortfall as at the slow crossing;
 * ff, sample 14 (TS = 3, TC = 6): law error 0.618 dB, and code 16 at
   -0.330 dB at 1.08 V.  A rerun of this sample at ff -40 C (``signoff
-  sim`` of ``gainlaw`` with 14 samples, commit a150774) shows the law
+  sim`` of ``gainlaw`` with 14 samples, commit a150774, drawn cells
+  extracted) shows the law
   rising by 0.68 and 0.89 dB over its last two steps against about
   0.42 dB a step up to code 27.  That expansion at the top codes points
   to M1 leaving saturation at code 31 when cold, the same limit that the
@@ -475,11 +478,14 @@ Two faults are planted by patches in ``tests/faults/``, each applied by
   It is aimed at the short start-up bench of the reference alone
   (``benches/ref_startup.sp`` in ``signoff/hamvari_ref.toml``), whose row
   gives the reference 5 us of the macro's 20 us.  There the faulty core
-  starts 9.7 to 11.1 us after the ramp at ss -40 C (0 to 1.6 us without
-  the fault).  The whole macro's ``tran`` bench with the same patch, run
-  once through ``signoff run --only faults`` on a copy, read 25 us (the
-  core never started within the window) at ss -40 C at both ramps, and
-  0.03 to 2.2 us at tt and ff.  Why the reference starts on its own but
+  starts 9.7 to 11.1 us after the ramp at ss -40 C (``signoff sim`` of
+  ``ref_startup`` on a patched copy, schematic); without the fault the
+  reference settles within 1.6 us (CI runs of the same bench).  The whole
+  macro's ``tran`` bench with the same patch, run once through ``signoff
+  run --only faults`` on a copy (drawn cells extracted, and the
+  transient's earlier 2 ns first step), read 25 us (the core never
+  started within the window) at ss -40 C at both ramps, and 0.03 to
+  2.2 us at tt and ff.  Why the reference starts on its own but
   not inside the macro was not traced; the macro keeps its kick, and its
   startup row is met at every corner.
 
