@@ -22,7 +22,11 @@ UNITL = (80, 1, 8)        # PTAT and constant diodes, 1 uA
 HALFL = (40, 1, 4)        # skew and centre-trim half units, 0.5 uA
 SUBL = (2.5, 1, 1)        # blend sub, 31.25 nA
 REFN = (2, 2, 1)          # the reference unit sink of VBN and VBC
-SINKH = (1, 2, 1)          # main sink half unit, 0.5 uA, small for a fast sink net
+# The 64 main sinks carry as much as the 32 units, and the buffer that holds
+# VMID takes the difference at about 1/gm of its pair.  At 2 um^2 a sink,
+# with a 4-device diode, that difference set VMID 24 mV below to 26 mV above
+# VREF over 20 samples at ff -40 C, and moved D1 and D2 with it.
+SINKH = (2, 4, 1)         # main sink half unit, 0.5 uA, 8 um^2 against mismatch
 CASF = (1, 4)             # cascode finger, 0.5 uA, long against DIBL
 REFH = (1, 2, 1)          # half reference unit
 TRIM_CONST = (115.2, 1, 12)   # 1.44 constant diodes into the trim diode
@@ -48,9 +52,11 @@ BLEND_CONST_SUBS = 15
 # gain-law runs a PTAT skew held code 16 flatter over temperature than a
 # constant one, which let it fall by 0.37 dB from -40 to 105 C.
 SKEW_HALF_UNITS = 3
-# copies of the trim current in the unit diode PD and the sink diode ND
+# copies of the trim current in the unit diode PD and the sink diode ND;
+# ND's eight give its diode 64 um^2, so its mismatch to the 64 sinks it
+# drives stays a small share of the load on VMID
 PD_COPIES = 16
-ND_COPIES = 4
+ND_COPIES = 8
 # slope trim: TS bit k switches in 2**k sub-sinks beside 32 fixed ones
 TS_FIXED = 32
 # 41 rather than 40 diode subs take out the +2.5 % that the copies gain from

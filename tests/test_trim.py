@@ -37,6 +37,10 @@ class Part:
     def best_ts(self, target=trim.TARGET_RANGE):
         return min(CODES, key=lambda ts: abs(self.range(ts) - target))
 
+    def lowest_ts_reaching(self, target=trim.TARGET_RANGE):
+        slack = trim.TS_UP_SLACK * self.range(8) * self.strength / 40
+        return min(ts for ts in CODES if self.range(ts) >= target - slack)
+
     def best_tc(self):
         return min(CODES, key=lambda tc: abs(self.gain(16, tc=tc)))
 
@@ -212,9 +216,22 @@ def test_refine_ts_centres_a_strong_slope_trim():
     assert first.ts != part.best_ts()
 
     ts, clamped, raw = trim.refine_ts(first.ts, part.range(8), part.range(first.ts))
-    assert ts == part.best_ts()
+    assert ts == part.lowest_ts_reaching()
     assert not clamped
-    assert abs(part.range(ts) - trim.TARGET_RANGE) <= 0.5 * part.range(8) * part.strength / 40
+    code = part.range(8) * part.strength / 40
+    assert -trim.TS_UP_SLACK * code <= part.range(ts) - trim.TARGET_RANGE <= code
+
+
+@pytest.mark.parametrize("slope", [0.40, 0.42, 0.44, 0.46, 0.48])
+@pytest.mark.parametrize("strength", [0.7, 1.0, 1.3])
+def test_refine_ts_never_leaves_the_range_below_target(slope, strength):
+    part = Part(slope=slope, level=0.0, strength=strength)
+    first = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP)
+    ts, clamped, raw = trim.refine_ts(first.ts, part.range(8), part.range(first.ts))
+    assert not clamped
+    assert ts == part.lowest_ts_reaching()
+    code = part.range(8) * part.strength / 40
+    assert part.range(ts) >= trim.TARGET_RANGE - trim.TS_UP_SLACK * code - 1e-9
 
 
 def test_refine_ts_reports_a_clamp():
@@ -230,6 +247,19 @@ def test_refine_ts_keeps_nominal_effect_when_ts_stayed_at_8():
     ts, clamped, raw = trim.refine_ts(8, 13.0, 13.0, target_range=13.0 * 1.05)
     assert raw == pytest.approx(8 + 0.05 * 40)
     assert ts == 10 and not clamped
+
+
+def test_refine_ts_keeps_a_code_that_falls_short_by_a_hair():
+    # nominal effect 13.0 / 40 dB a code; a target 0.05 codes above 10
+    ts, clamped, raw = trim.refine_ts(8, 13.0, 13.0, target_range=13.0 * (1 + 2.05 / 40))
+    assert raw == pytest.approx(10.05)
+    assert ts == 10 and not clamped
+
+
+def test_refine_ts_rounds_up_past_the_slack():
+    ts, clamped, raw = trim.refine_ts(8, 13.0, 13.0, target_range=13.0 * (1 + 2.2 / 40))
+    assert raw == pytest.approx(10.2)
+    assert ts == 11 and not clamped
 
 
 def test_refine_ts_rejects_a_negative_range():

@@ -15,8 +15,9 @@ CODE_MID      = 8       # TS and TC at which the part is first measured
 TS_SPAN       = 40.0    # unit current scales by 1 + (TS - 8) / 40
 GAIN_CODE_MAX = 31
 GAIN_CODE_REF = 16      # code that must sit at 0 dB
-# The range at 27 C and 1.2 V is set 0.3 dB above 13 dB, because the
-# trimmed range falls by up to 0.6 dB at -40 C and by 0.2 dB at 1.08 V.
+# The range at 27 C and 1.2 V is set at least 0.3 dB above 13 dB (TS is
+# rounded up), because the trimmed range falls by up to about 1 dB from 27
+# to -40 C at slow process and by 0.2 dB at 1.08 V.
 TARGET_RANGE  = 13.3    # dB from code 0 to code 31
 TC_STEP       = 0.20    # nominal dB shift of the chord per TC code
 
@@ -58,6 +59,21 @@ def _code(raw):
     # Halves round up, never to even, so the result does not depend on
     # the parity of the code.
     code = math.floor(raw + 0.5)
+    clamped = min(max(code, CODE_MIN), CODE_MAX)
+    return clamped, clamped != code
+
+
+# A part whose range at the lower TS code falls short of the target by less
+# than this share of a code (0.03 dB) keeps that code when TS is rounded up.
+# Without it, a fast instance with a large M1/M2 offset that solved to
+# TS = 5.001 took TS = 6, a range 0.46 dB wider at -40 C, and the law error
+# at its lowest codes rose from 0.47 to 0.54 dB.
+TS_UP_SLACK = 0.1
+
+
+def _code_up(raw):
+    # The next code at or above raw, less the slack above.
+    code = math.ceil(raw - TS_UP_SLACK)
     clamped = min(max(code, CODE_MIN), CODE_MAX)
     return clamped, clamped != code
 
@@ -109,6 +125,11 @@ def refine_ts(first_ts, range_before, range_after, target_range=TARGET_RANGE):
     from the two, so a slope trim that acts more or less strongly than
     the nominal 2.5 % a code is still centred.  When TS stayed at 8, or
     the observed effect is not plausible, the nominal effect is used.
+    The code is rounded up, so that the part leaves the trim at or within
+    a tenth of a code of the target range, rather than up to half a code
+    (0.17 dB) below it:
+    the trimmed range falls most at slow process and -40 C, and a part
+    rounded down there read less than 12 dB.
     Returns the code, whether it was clamped and the unrounded value.
     """
     _check(first_ts, range_before, range_after, target_range)
@@ -123,7 +144,7 @@ def refine_ts(first_ts, range_before, range_after, target_range=TARGET_RANGE):
         if low * nominal <= observed <= high * nominal:
             per_code = observed
     raw = first_ts + (target_range - range_after) / per_code
-    code, clamped = _code(raw)
+    code, clamped = _code_up(raw)
     return code, clamped, raw
 
 
