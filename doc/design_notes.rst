@@ -144,7 +144,10 @@ point of a scratch run of the top level at tt and -40 C.
        nominal step, TC again from the step the part showed.  The target
        is 13.3 dB at 27 C and 1.2 V, and the chord through codes 0 and 31
        is aimed 0.13 dB below 0 dB, the law's bow at code 16 at tt, less
-       0.025 dB for each TC code above 8.  The
+       0.025 dB for each TC code above 8.  The last TS code is rounded
+       up, unless the lower code falls short of the target by less than
+       a tenth of a code (0.03 dB), so no part leaves the trim half a
+       code (0.17 dB) below it.  The
        trimmed range falls by about 0.2 dB at 1.08 V, and from 27 to
        -40 C by 0.85 dB on the nominal part at ss and by up to 1.03 dB
        over the instances there (``make trim``, drawn cells extracted).
@@ -165,6 +168,12 @@ point of a scratch run of the top level at tt and -40 C.
      - a two-by-two stack of the VBC unit, four times the area, so its
        mismatch moves VDS0 about half as much.  ICONST is accepted within
        10% of 10 uA.
+   * - main sinks of VCP and VCN
+     - two 16-unit NMOS sinks
+     - 32 half-unit sinks a side at 2 um by 4 um (8 um^2) from a diode of
+       eight such devices.  Whatever the sinks and the 32 units do not
+       share flows into VMID, where the buffer holds it at about 1/gm of
+       its pair, and D1 and D2 follow VMID (section 3).
 
 3. Design failures
 ==================
@@ -285,6 +294,23 @@ was checked with the bench named.
        ``keepopinfo`` alone a point of ``code16_offset`` at ff took 23 to
        26 s against 61 to 74 s before, on the same loaded machine, and
        gave the same figures.
+   * - ``make trim``'s fast instance 14 read a law error of 0.618 dB at
+       -40 C, its last two steps 0.68 and 0.89 dB against about 0.42 dB.
+     - VMID sat 24 mV below VREF on that part, and D1 and D2 follow
+       VMID, so M1 had 62 mV of VDS at code 31.  The 32 units and the
+       64 sinks (2 um^2 each, from a four-device diode) do not carry
+       equal currents, and the buffer takes the difference at about
+       1/gm of its pair.  Over 20 samples at ff -40 C VMID less VREF
+       spread from -24 to +26 mV and the midpoint of D1 and D2 at
+       code 15 from 0.265 to 0.350 V; with an ideal buffer in a scratch
+       copy the midpoint spread from 0.293 to 0.333 V and the worst law
+       error was 0.43 dB (``signoff sim`` of ``gainlaw`` with 20
+       samples, drawn cells extracted, the operating point printed at
+       each code).
+     - The sinks and their diode at 8 um^2 a device, with eight in the
+       diode.  In the same run VMID less VREF spread from 0 to +21 mV
+       and the worst law error was 0.472 dB, on sample 10, whose
+       M1/M2 offset takes TC to 1 and M2 to 94 mV at code 0.
 
 4. Drawn cells
 ==============
@@ -317,11 +343,12 @@ the kit's wire loads.
 5. Open risks and recorded attempts
 ===================================
 
-``make headroom`` (``doc/headroom.txt``, schematic, DC) still shows two
-margins below the model's VDS,sat with the trim codes at their ends.  MC1
-sits 8 mV below at code 0 at ff 105 C and 42 mV below with TC = 0,
-because VIN sits only about 0.1 V above D1 there.  The DAC unit of bit 0
-sits 4.9 mV below at ss 105 C, code 31, TC = 15.  The gain-law, code-16
+``make headroom`` (``doc/headroom.txt``, schematic, DC, run on commit
+d429e13) still shows two margins below the model's VDS,sat with the trim
+codes at their ends.  MC1 sits 7.5 mV below at code 0 at ff 105 C and
+41.5 mV below with TC = 0, because VIN sits only about 0.1 V above D1
+there.  The DAC unit of bit 0 sits 3.5 mV below at ss 105 C, code 31,
+TC = 15.  The gain-law, code-16
 and mismatch rows pass at these points, because the input loop holds M1's
 current whatever MC1 does and the top unit, still near 4 UT, loses little
 current.  VIN carries the 0.12 V spread of VGS1 between ss and ff at one
@@ -351,10 +378,14 @@ three attempts are recorded in the table below, and the item stays in
      - -7.1 / -41.0
      - 15.1 / -13.0
      - 446
-   * - 3: cascodes at 50 um, replica 6.25 um, CLS 2.7 pF (the design)
+   * - 3: cascodes at 50 um, replica 6.25 um, CLS 2.7 pF
      - -8.0 / -42.2
      - 26.1 / -4.9
      - 441
+   * - the design: attempt 3 with the larger main sinks (section 3)
+     - -7.5 / -41.5
+     - 27.4 / -3.5
+     - see section 2 of the README
 
 The bandwidth at code 31 is judged on the extracted core.  Attempt 1 left
 it at 413 MHz, 3% above the specification's 400 MHz, so the cascodes were
