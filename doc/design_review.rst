@@ -170,7 +170,9 @@ a run is named.  The fixes were checked on the drawn and extracted core with
        design target and inside the row's 0.3 dB.  The untrimmed
        code-16 sigma (stretch row) read 0.302 dB at tt over 20 samples in
        the clean-clone CI runs of commits 3747a82 and 7915aef, against
-       0.38 dB before the R8 and R9 repairs.
+       0.38 dB before the R8 and R9 repairs, and 0.297 dB, inside the
+       stretch row's 0.3 dB, in that of commit 18c13f3 after the DAC's
+       sinks were enlarged.
      - project row ``code16_gain_offset`` (planted +3.42 mV on every unit
        of M2 in the bench's own runs); ``make trim``
    * - R9
@@ -183,7 +185,11 @@ a run is named.  The fixes were checked on the drawn and extracted core with
        because a wider one would shift D1 against D2.  The macro accepts
        ICONST within 10% of 10 uA, and the gain law meets its rows at both
        ends of that tolerance.  The crossings are run by ``make
-       crossings``.
+       crossings``.  Over 20 samples at ff -40 C VDS0 itself spread by
+       19 mV, but VMID, on which D1 and D2 ride, spread from 24 mV below
+       to 26 mV above VREF, from the mismatch of the DAC's sinks against
+       its units; the sinks are now eight times the area, and VMID sits
+       0 to 21 mV above VREF (design notes, section 3).
      - project rows ``gain_range_iconst`` and ``gain_law_error_iconst``
        (9 and 11 uA, -40 and 105 C, every corner); ``make crossings``
    * - R10
@@ -193,7 +199,9 @@ a run is named.  The fixes were checked on the drawn and extracted core with
      - serious
      - Every after-trim run fails outside the input window of 0.65 to
        0.90 V.  Over 20 seeds at ss 1.08 V 105 C the highest VIN is
-       0.895 V (sigma 11.8 mV).  The level-shift sink was not enlarged,
+       0.8917 V in the clean-clone CI run of commit 18c13f3; the
+       0.895 V (sigma 11.8 mV) given here before came from an earlier
+       state of the design.  The level-shift sink was not enlarged,
        because its drains sit on G, whose capacitance sets the bandwidth.
      - project row ``input_voltage`` (20 seeds, after trim)
    * - R11

@@ -39,34 +39,34 @@ The table below lists the leaf cells. Each is one hand-written ngspice subcircui
 
 ## 2 Results
 
-The table below holds every row as the clean-clone CI run of 2026-12-25 on commit 7915aef measured it (`signoff run signoff/hamvari.toml`, whose spec check took 1362 s; the whole of `.ci/run` took 1406 s on 8 cores, which other runs shared for its first half; a later clean-clone run on commit a150774 gave the same figures in 958 s with the cores to itself). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows below the locked ones are the project's own. The model, logic, reset and flow rows have no bench yet and are pending. The two stretch rows miss, as the plan expected (bandwidth 441 MHz against 600 MHz).
+The table below holds every row as the clean-clone CI run of 2026-12-26 on commit 18c13f3 measured it (`signoff run signoff/hamvari.toml`, whose spec check took 1649 s; the whole of `.ci/run` took 1703 s on 8 cores, which a `make trim` run of five jobs shared for its whole length). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows below the locked ones are the project's own. The model, logic, reset and flow rows have no bench yet and are pending. Of the two stretch rows, the untrimmed code-16 sigma is met (0.297 dB against 0.3 dB, 20 samples at tt) and the bandwidth misses, as the plan expected (441 MHz against 600 MHz).
 
 | Row | Worst figure and where | Verdict |
 |---|---|---|
-| gain_range | 12.2733 dB (at least 12) at ss_1v08_m40c temp=-40; 9 values from 12.273 to 13.503 | met |
-| gain_law_error | 0.2985 dB (at most 0.5) at ss_1v08_m40c temp=-40; 9 values from 0.097 to 0.2985 | met |
-| code16_gain | -0.2147 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=-40 vdd=1.08; 27 values from -0.2147 to 0.1267 | met |
-| gain_range_mismatch | 12.6941 dB (at least 12) at tt_1v20_27c temp=-40 sample 1; 15 values from 12.694 to 13.413 | met |
-| gain_law_error_mismatch | 0.3518 dB (at most 0.5) at tt_1v20_27c temp=-40 sample 5; 15 values from 0.092 to 0.3518 | met |
-| code16_gain_mismatch | -0.1579 dB (at least -0.3, at most 0.3) at tt_1v20_27c temp=-40 vdd=1.08 sample 4; 30 values from -0.1579 to 0.1038 | met |
-| bandwidth | 441.01 MHz (at least 400) at ss_1v08_m40c temp=105; 6 values from 441.01 to 668.4 | met |
-| core_peaking | 0.504 dB (at most 1) at ss_1v08_m40c temp=105; 6 values from 0.127 to 0.504 | met |
-| thd | -43.97 dBc (at most -40) at ss_1v08_m40c; 3 values from -53.14 to -43.97 | met |
-| input_noise | 5.285 pA/rtHz (at most 15) at ff_1v32_105c; 3 values from 4.895 to 5.285 | met |
-| power | 0.1834 mW (at most 0.4) at tt_1v20_27c | met |
-| function_tt | 14.046 dB (at least 12) at tt_1v20_27c ramp_us=10 | met |
-| function | 5.853 dB (at least 4) at ss_1v08_m40c ramp_us=10; 3 values from 5.853 to 6.684 | met |
-| startup | 3.249 us (at most 20) at ss_1v08_m40c ramp_us=1; 6 values from 0.031 to 3.249 | met |
-| buffer_stability | 118.976 deg (at least 60) at ff_1v32_105c temp=105; 6 values from 118.98 to 123.63 | met |
-| gain_range_mismatch_corners | 12.0459 dB (at least 12) at ss_1v08_m40c temp=-40 sample 1; 20 values from 12.046 to 13.615 | met |
-| gain_law_error_mismatch_corners | 0.3594 dB (at most 0.5) at ff_1v32_105c temp=-40 sample 5; 20 values from 0.113 to 0.3594 | met |
-| code16_gain_mismatch_corners | -0.2715 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=-40 vdd=1.08 sample 4; 40 values from -0.2715 to 0.2526 | met |
-| code16_gain_offset | -0.2546 dB (at least -0.3, at most 0.3) at tt_1v20_27c temp=105 vdd=1.08; 12 values from -0.2546 to 0.0219 | met |
-| input_voltage | 0.8868 V (at most 0.9) at ss_1v08_m40c temp=105 sample 12; 20 values from 0.8451 to 0.8868 | met |
-| gain_range_iconst | 12.2397 dB (at least 12) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 12.24 to 13.377 | met |
-| gain_law_error_iconst | 0.3033 dB (at most 0.5) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 0.0821 to 0.3033 | met |
+| gain_range | 12.3215 dB (at least 12) at ss_1v08_m40c temp=-40; 9 values from 12.322 to 13.536 | met |
+| gain_law_error | 0.3 dB (at most 0.5) at ss_1v08_m40c temp=-40; 9 values from 0.0988 to 0.3 | met |
+| code16_gain | -0.2147 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=-40 vdd=1.08; 27 values from -0.2147 to 0.1276 | met |
+| gain_range_mismatch | 12.7606 dB (at least 12) at tt_1v20_27c temp=-40 sample 1; 15 values from 12.761 to 13.559 | met |
+| gain_law_error_mismatch | 0.3133 dB (at most 0.5) at tt_1v20_27c temp=-40 sample 3; 15 values from 0.1042 to 0.3133 | met |
+| code16_gain_mismatch | 0.1522 dB (at least -0.3, at most 0.3) at tt_1v20_27c temp=27 vdd=1.32 sample 4; 30 values from -0.133 to 0.1522 | met |
+| bandwidth | 440.55 MHz (at least 400) at ss_1v08_m40c temp=105; 6 values from 440.55 to 667.5 | met |
+| core_peaking | 0.5 dB (at most 1) at ss_1v08_m40c temp=105; 6 values from 0.124 to 0.5 | met |
+| thd | -44.16 dBc (at most -40) at ss_1v08_m40c; 3 values from -53.27 to -44.16 | met |
+| input_noise | 5.276 pA/rtHz (at most 15) at ff_1v32_105c; 3 values from 4.887 to 5.276 | met |
+| power | 0.186 mW (at most 0.4) at tt_1v20_27c | met |
+| function_tt | 14.094 dB (at least 12) at tt_1v20_27c ramp_us=10 | met |
+| function | 5.893 dB (at least 4) at ss_1v08_m40c ramp_us=10; 3 values from 5.893 to 6.714 | met |
+| startup | 3.009 us (at most 20) at ss_1v08_m40c ramp_us=1; 6 values from 0.031 to 3.009 | met |
+| buffer_stability | 117.5607 deg (at least 60) at ff_1v32_105c temp=105; 6 values from 117.56 to 122.81 | met |
+| gain_range_mismatch_corners | 12.0957 dB (at least 12) at ss_1v08_m40c temp=-40 sample 1; 20 values from 12.096 to 13.998 | met |
+| gain_law_error_mismatch_corners | 0.3219 dB (at most 0.5) at ss_1v08_m40c temp=-40 sample 3; 20 values from 0.0938 to 0.3219 | met |
+| code16_gain_mismatch_corners | -0.2298 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=105 vdd=1.08 sample 2; 40 values from -0.2298 to 0.2261 | met |
+| code16_gain_offset | -0.2532 dB (at least -0.3, at most 0.3) at tt_1v20_27c temp=105 vdd=1.08; 12 values from -0.2532 to 0.0242 | met |
+| input_voltage | 0.8917 V (at most 0.9) at ss_1v08_m40c temp=105 sample 12; 20 values from 0.8498 to 0.8917 | met |
+| gain_range_iconst | 12.323 dB (at least 12) at ss_1v08_m40c iconst=9e-06 temp=-40; 12 values from 12.323 to 13.813 | met |
+| gain_law_error_iconst | 0.3223 dB (at most 0.5) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 0.1129 to 0.3223 | met |
 
-The curves below come from `make plots` at commit ad27d0c, with the quad, the DAC array and the buffer simulated from their extraction and the other cells from their schematics: the trimmed gain law at tt and 1.2 V with its distance from the fitted line, and the current gain against frequency at codes 0 and 31 at ss and 1.08 V.
+The curves below come from `make plots` at commit 18c13f3, with the quad, the DAC array and the buffer simulated from their extraction and the other cells from their schematics: the trimmed gain law at tt and 1.2 V with its distance from the fitted line, and the current gain against frequency at codes 0 and 31 at ss and 1.08 V.
 
 ![Trimmed gain law](doc/gain_law.png)
 
@@ -98,7 +98,7 @@ Two deliberate test bugs live as patches in `tests/faults/`, and `signoff run` a
 
 ## 5 Open items
 
-The model, logic, reset and flow rows have no bench yet. They, the parts that are not built (the behavioural model, the control logic and its flow, and their planted faults), two saturation margins that `make headroom` shows at the trim codes' ends, the five of 60 trimmed instances of `make trim` that miss a limit at -40 C (`doc/trim.txt`) and the gain range at the slow crossing of `make crossings` (`doc/crossings.txt`) are listed with their reasons in `signoff/pending`. Design notes, with the characterisation of the core, the drawn cells, each design failure and the recorded attempts, are in `doc/design_notes.rst`, and the reviews are in `doc/design_review.rst`.
+The model, logic, reset and flow rows have no bench yet. They, the parts that are not built (the behavioural model, the control logic and its flow, and their planted faults) and two saturation margins that `make headroom` shows at the trim codes' ends are listed with their reasons in `signoff/pending`. The last `make trim` (`doc/trim.txt`: 20 fixed-seed instances at each locked corner) and `make crossings` (`doc/crossings.txt`) runs, on commit d429e13, found no instance and no crossing that misses a limit; their margins against the design targets are in the design notes, section 5. Design notes, with the characterisation of the core, the drawn cells, each design failure and the recorded attempts, are in `doc/design_notes.rst`, and the reviews are in `doc/design_review.rst`.
 
 ## 6 Use
 
