@@ -210,8 +210,9 @@ a run is named.  The fixes were checked on the drawn and extracted core with
      - moderate
      - The tran bench reads the VBN branch, VREF and VMID, and
        ``settle_us`` is the slowest of the three.  VMID is the slowest,
-       3.25 us at ss -40 C with the 1 us ramp (clean-clone CI run of
-       commit 7915aef).
+       3.25 us at ss -40 C with the 1 us ramp in the clean-clone CI run
+       of commit 7915aef.  The ``startup`` row read 3.01 us in that of
+       commit 18c13f3.
      - ``startup`` row at both ramps; the reference's own start-up row
        (``signoff/hamvari_ref.toml``), which catches the planted fault
        ``ref_no_core_kick``
