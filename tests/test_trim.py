@@ -224,7 +224,7 @@ def test_refine_ts_centres_a_strong_slope_trim():
 
 @pytest.mark.parametrize("slope", [0.40, 0.42, 0.44, 0.46, 0.48])
 @pytest.mark.parametrize("strength", [0.7, 1.0, 1.3])
-def test_refine_ts_never_leaves_the_range_below_target(slope, strength):
+def test_refine_ts_leaves_the_range_at_most_a_tenth_of_a_code_below_target(slope, strength):
     part = Part(slope=slope, level=0.0, strength=strength)
     first = trim.solve(*part.measure(), tc_step_db=NOMINAL_STEP)
     ts, clamped, raw = trim.refine_ts(first.ts, part.range(8), part.range(first.ts))

@@ -66,8 +66,8 @@ def _code(raw):
 # A part whose range at the lower TS code falls short of the target by less
 # than this share of a code (0.03 dB) keeps that code when TS is rounded up.
 # Without it, a fast instance with a large M1/M2 offset that solved to
-# TS = 5.001 took TS = 6, a range 0.46 dB wider at -40 C, and the law error
-# at its lowest codes rose from 0.47 to 0.54 dB.
+# TS = 5.001 took TS = 6, a range 0.46 dB wider at -40 C, and its law error
+# there rose from 0.47 to 0.54 dB.
 TS_UP_SLACK = 0.1
 
 

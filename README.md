@@ -39,7 +39,7 @@ The table below lists the leaf cells. Each is one hand-written ngspice subcircui
 
 ## 2 Results
 
-The table below holds every row as the clean-clone CI run of 2026-12-26 on commit 18c13f3 measured it (`signoff run signoff/hamvari.toml`, whose spec check took 1649 s; the whole of `.ci/run` took 1703 s on 8 cores, which a `make trim` run of five jobs shared for its whole length). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows below the locked ones are the project's own. The model, logic, reset and flow rows have no bench yet and are pending. Of the two stretch rows, the untrimmed code-16 sigma is met (0.297 dB against 0.3 dB, 20 samples at tt) and the bandwidth misses, as the plan expected (441 MHz against 600 MHz).
+The table below holds every row as the clean-clone CI run of 2026-12-26 on commit 18c13f3 measured it (`signoff run signoff/hamvari.toml`, whose spec check took 1649 s; the whole of `.ci/run` took 1703 s on 8 cores, which a `make trim` run of five jobs shared for its whole length; a clean-clone run on commit ef99989 gave the same figures in 1038 s with the cores to itself). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows below the locked ones are the project's own. The model, logic, reset and flow rows have no bench yet and are pending. Of the two stretch rows, the untrimmed code-16 sigma is met (0.297 dB against 0.3 dB, 20 samples at tt) and the bandwidth misses, as the plan expected (441 MHz against 600 MHz).
 
 | Row | Worst figure and where | Verdict |
 |---|---|---|
