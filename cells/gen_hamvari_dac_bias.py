@@ -32,11 +32,11 @@ REFH = (1, 2, 1)          # half reference unit
 TRIM_CONST = (115.2, 1, 12)   # 1.44 constant diodes into the trim diode
 TRIM_PTAT = (1.28, 2, 1)      # 0.64 of the VBN unit out of it
 # The current chain into the unit diode is drawn at four times the area of
-# the reference unit and the sink half unit.  Their mismatch, in moderate
-# inversion, changes with temperature as exp(dVT / n UT), so the slope trim
-# at 27 C cannot take it out at -40 and 105 C.  The reference feeds are two
-# by two stacks of the reference unit, because a single 4 um by 4 um device
-# ran 50 % above the 2 um by 2 um diode it copies.
+# the reference unit, the size of the main sink half unit.  Their mismatch,
+# in moderate inversion, changes with temperature as exp(dVT / n UT), so the
+# slope trim at 27 C cannot take it out at -40 and 105 C.  The reference
+# feeds are two by two stacks of the reference unit, because a single 4 um
+# by 4 um device ran 50 % above the 2 um by 2 um diode it copies.
 SINKB = (2, 4, 1)         # blend and trim chain, 0.5 uA
 TSP = (1, 10, 1)          # PMOS slope-trim sub, 12.5 nA
 INVN = (1, 0.13, 1)

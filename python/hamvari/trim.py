@@ -55,12 +55,15 @@ def level16(g0, g31, bow_db=0.0, tc=CODE_MID, bow_per_tc=0.0):
     return line16(g0, g31) + bow_db - bow_per_tc * (tc - CODE_MID)
 
 
+def _clamped(code):
+    clamped = min(max(code, CODE_MIN), CODE_MAX)
+    return clamped, clamped != code
+
+
 def _code(raw):
     # Halves round up, never to even, so the result does not depend on
     # the parity of the code.
-    code = math.floor(raw + 0.5)
-    clamped = min(max(code, CODE_MIN), CODE_MAX)
-    return clamped, clamped != code
+    return _clamped(math.floor(raw + 0.5))
 
 
 # A part whose range at the lower TS code falls short of the target by less
@@ -73,9 +76,7 @@ TS_UP_SLACK = 0.1
 
 def _code_up(raw):
     # The next code at or above raw, less the slack above.
-    code = math.ceil(raw - TS_UP_SLACK)
-    clamped = min(max(code, CODE_MIN), CODE_MAX)
-    return clamped, clamped != code
+    return _clamped(math.ceil(raw - TS_UP_SLACK))
 
 
 def _check(*values):
@@ -127,9 +128,8 @@ def refine_ts(first_ts, range_before, range_after, target_range=TARGET_RANGE):
     the observed effect is not plausible, the nominal effect is used.
     The code is rounded up, so that the part leaves the trim at or within
     a tenth of a code of the target range, rather than up to half a code
-    (0.17 dB) below it:
-    the trimmed range falls most at slow process and -40 C, and a part
-    rounded down there read less than 12 dB.
+    (0.17 dB) below it: the trimmed range falls most at slow process and
+    -40 C, and a part rounded down there read less than 12 dB.
     Returns the code, whether it was clamped and the unrounded value.
     """
     _check(first_ts, range_before, range_after, target_range)
