@@ -188,8 +188,10 @@ a run is named.  The fixes were checked on the drawn and extracted core with
        crossings``.  Over 20 samples at ff -40 C VDS0 itself spread by
        19 mV, but VMID, on which D1 and D2 ride, spread from 24 mV below
        to 26 mV above VREF, from the mismatch of the DAC's sinks against
-       its units; the sinks are now eight times the area, and VMID sits
-       0 to 21 mV above VREF (design notes, section 3).
+       its units; each sink is now four times the area and their diode
+       eight times, and VMID sits 0 to 21 mV above VREF (scratch
+       ``signoff sim`` runs of ``gainlaw``, drawn cells extracted;
+       design notes, section 3).
      - project rows ``gain_range_iconst`` and ``gain_law_error_iconst``
        (9 and 11 uA, -40 and 105 C, every corner); ``make crossings``
    * - R10
