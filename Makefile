@@ -16,13 +16,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # drawn cells, one klayout.db script each; the kit's PCells need the
 # KLayout application, so the scripts run under klayout -zz
-LAYOUT_SCRIPTS := $(filter-out layout/figures.py layout/png.py,$(wildcard layout/*.py))
+LAYOUT_SCRIPTS := $(filter-out layout/figures.py layout/png.py layout/kit.py,$(wildcard layout/*.py))
 GDS            := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
 PYTHON_EXE     ?= python3
 KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all gaintable check test signoff layout layout-png core headroom trim crossings plots clean
+.PHONY: all gaintable check test signoff layout layout-png core headroom trim crossings model plots clean
 
 all: gaintable
 
@@ -32,8 +32,9 @@ $(VENV)/ready:
 	touch $@
 
 # main job: the trimmed gain table at the typical corner
-gaintable: $(VENV)/ready
-	signoff sim $(CONFIG) gainlaw --corner $(TT)
+gaintable: $(VENV)/ready $(GDS)
+	signoff sim $(CONFIG) gaintable --corner $(TT) --out build/gaintable
+	@cat build/gaintable/spec/gaintable/$(TT)/gaintable.txt
 
 check: test signoff
 
@@ -49,7 +50,7 @@ signoff: $(VENV)/ready $(GDS)
 # drawn cells
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/figures.py
+build/gds/%.gds: layout/%.py layout/figures.py layout/kit.py
 	klayout -zz -r $<
 
 # pictures of the drawn cells for doc/
@@ -58,9 +59,9 @@ layout-png: $(GDS)
 	  $(PYTHON_EXE) layout/png.py $$(basename $$gds .gds) || exit 1; done
 
 # core characterisation at the three corners and both temperature ends
-core: $(VENV)/ready
+core: $(VENV)/ready $(GDS)
 	@for corner in $(CORNERS); do for temp in -40 27 105; do \
-	  signoff sim $(CONFIG) core --schematic --corner $$corner --at temp=$$temp || exit 1; \
+	  signoff sim $(CONFIG) core --corner $$corner --at temp=$$temp || exit 1; \
 	done; done
 
 # saturation margins of the cascodes and DAC units, and VIN
@@ -74,6 +75,10 @@ trim: $(VENV)/ready $(GDS)
 # short benches at the process and passive crossings, into doc/crossings.txt
 crossings: $(VENV)/ready $(GDS)
 	$(PYTHON) scripts/crossings.py
+
+# records of the behavioural model, into doc/model_records.txt
+model: $(VENV)/ready $(GDS)
+	$(PYTHON) scripts/model_records.py
 
 # datasheet curves into doc/, with matplotlib
 plots: $(VENV)/ready

@@ -28,15 +28,6 @@ THD_PERIODS  = 10
 NOISE_FREQ   = 10e6
 CODES        = list(range(32))
 
-# Height of code 16 above the chord through codes 0 and 31 at the trim
-# point.  The trimmed gain-law run at tt, 27 C and 1.2 V read 0.06 to
-# 0.21 dB over the nominal part and five mismatch samples, 0.13 dB on
-# average; the trim aims the chord this far below 0 dB.
-BOW_DB       = 0.13
-# The bow shrinks as TC moves VC up: 0.025 dB a TC code at tt, 27 C and
-# 1.2 V, on the nominal part and on one with a planted offset alike.
-BOW_PER_TC   = 0.025
-
 # Planted M1/M2 offset of the code16_offset bench: two sigma of the pair's
 # threshold difference, sqrt(2) 3.9 mV um / sqrt(80 um x 0.13 um), added to
 # every unit of M2 in this bench's own runs.
@@ -86,6 +77,7 @@ def deck(title, temp, vdd, body, control, code=16, ts=8, tc=8):
         f".param vdd={vdd}",
         f".param iconst={float(os.environ.get('SIGNOFF_ICONST', ICONST)):g}",
         f".param {params}",
+        f".include {ROOT / 'benches' / 'source_load.inc'}",
         f".include {ROOT / 'benches' / 'fixture.inc'}",
         f".include {ROOT / 'benches' / 'pins_dc.inc'}",
         f".include {ROOT / 'benches' / 'nodeset.inc'}",
@@ -230,25 +222,14 @@ def gains(name, codes, ts, tc, temp, vdd):
 # -----------------------------------------------------------------------------
 
 def production_trim():
-    """Slope first, then centre, each corrected with the step the part
-    itself shows: four measurements of codes 0 and 31 at most."""
-    mid = trim.CODE_MID
-    start = gains("trim_first", [0, 31], mid, mid, TRIM_TEMP, TRIM_VDD)
-    first = trim.solve(start[0], start[31], bow_db=BOW_DB, bow_per_tc=BOW_PER_TC)
+    """The production trim on the transistors at 27 C and 1.2 V."""
+    runs = iter(["trim_first", "trim_second", "trim_third", "trim_fourth"])
 
-    loaded = gains("trim_second", [0, 31], first.ts, mid, TRIM_TEMP, TRIM_VDD)
-    ts, ts_clamped, ts_raw = trim.refine_ts(first.ts, start[31] - start[0],
-                                            loaded[31] - loaded[0])
-    if ts != first.ts:
-        loaded = gains("trim_third", [0, 31], ts, mid, TRIM_TEMP, TRIM_VDD)
+    def measure(ts, tc):
+        table = gains(next(runs), [0, 31], ts, tc, TRIM_TEMP, TRIM_VDD)
+        return table[0], table[31]
 
-    centre = trim.solve(loaded[0], loaded[31], bow_db=BOW_DB, bow_per_tc=BOW_PER_TC)
-    guess = trim.Trim(ts, centre.tc, ts_clamped, centre.tc_clamped, ts_raw, centre.tc_raw)
-    after = loaded
-    if guess.tc != mid:
-        after = gains("trim_fourth", [0, 31], ts, guess.tc, TRIM_TEMP, TRIM_VDD)
-    final = trim.refine(guess, (loaded[0], loaded[31]), (after[0], after[31]),
-                        bow_db=BOW_DB, bow_per_tc=BOW_PER_TC)
+    final = trim.procedure(measure)
     print(f"trim_ts = {final.ts}")
     print(f"trim_tc = {final.tc}")
     print(f"trim_ts_clamped = {int(final.ts_clamped)}")
@@ -367,8 +348,39 @@ def bench_power(codes):
     print(f"power_mw = {-need(results, 'ivdd', 'power') * vdd * 1e3:.4f}")
 
 
+TABLE_TEMPS = (-40, 27, 105)
+
+
+def bench_gaintable(codes):
+    """Trimmed gain of every code at three temperatures and the corner's
+    supply, written as a table into gaintable.txt for the user."""
+    vdd = corner()[1]
+    tables = {temp: gains(f"gaintable_{temp}", CODES, codes.ts, codes.tc, temp, vdd)
+              for temp in TABLE_TEMPS}
+    rows = [f"Trimmed current gain in dB at 1 MHz, {os.environ.get('SIGNOFF_PROCESS', '')} "
+            f"process, {vdd:g} V, trimmed at {TRIM_TEMP} C and {TRIM_VDD:g} V",
+            f"TS = {codes.ts}, TC = {codes.tc}"
+            + ("  (a trim code was clamped)" if codes.ts_clamped or codes.tc_clamped else ""),
+            "",
+            f"{'code':<9}" + "".join(f"{f'{temp} C':>10}" for temp in TABLE_TEMPS)]
+    for code in CODES:
+        rows.append(f"{code:<9}" + "".join(f"{tables[temp][code]:>10.3f}" for temp in TABLE_TEMPS))
+    rows.append("")
+    for label, measure in (("range", line.gain_range), ("law error", line.law_error)):
+        rows.append(f"{label:<9}" + "".join(
+            f"{measure(CODES, [tables[temp][k] for k in CODES]):>10.3f}" for temp in TABLE_TEMPS))
+    text = "\n".join(rows) + "\n"
+    (pathlib.Path(os.environ["SIGNOFF_DIR"]) / "gaintable.txt").write_text(text)
+    for temp in TABLE_TEMPS:
+        values = [tables[temp][k] for k in CODES]
+        tag = f"m{-temp}" if temp < 0 else str(temp)
+        print(f"range_{tag}c_db = {line.gain_range(CODES, values):.4f}")
+        print(f"law_error_{tag}c_db = {line.law_error(CODES, values):.4f}")
+
+
 BENCHES = {
     "gainlaw": bench_gainlaw,
+    "gaintable": bench_gaintable,
     "code16":  bench_code16,
     "code16_offset": bench_code16,
     "vin":     bench_vin,

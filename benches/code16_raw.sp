@@ -4,6 +4,7 @@ Hamvari untrimmed code-16 gain
 * =============================================================================
 
 .include cells/hamvari_top.spice
+.include benches/source_load.inc
 .include benches/fixture.inc
 .param iconst=10u
 .include benches/pins_dc.inc

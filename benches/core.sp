@@ -4,11 +4,13 @@
 * =============================================================================
 * The bias here comes from bench sources, because this bench sizes the core
 * before the control path exists.  VDS0 follows the law of the reference:
-* 0.2466 V constant plus 0.089 V times T/300.15 K.  It probes the quad's
-* devices by name, so it runs with --schematic; the drawn quad's own bench
-* measures the extracted gate node.
+* 0.2466 V constant plus 0.089 V times T/300.15 K.  The node capacitances
+* are read as the AC admittance of a second core whose loop nodes are held
+* at the fixture's operating point.  Only nodes are named, so the bench runs
+* on the extracted quad as well as on the schematic.
 
 .param vc=0 vgs1=0.4 vdsx=0.33
+.param vg_held=0.4 vin_held=0.78 vd1_held=0.33 vd2_held=0.33 vout_held=1.0
 
 * alpha fixture: quad with forced drains
 VDDA  vdda 0 'vdd'
@@ -37,6 +39,15 @@ XC    IN OUTC D1 D2 G vcpx vcnx VBN VDD 0 hamvari_cascode
 XRL   VDD  outl 0 rppd w=0.5u l=2.6u b=0
 VIL   outl OUTC 0
 XCL   OUTC 0 cap_cmim w=5.77u l=5.77u
+
+* held core: loop nodes at the fixture's operating point
+VGH   g_held   0 'vg_held'   ac 1
+VINH  in_held  0 'vin_held'  ac 1
+VD1H  d1_held  0 'vd1_held'
+VD2H  d2_held  0 'vd2_held'
+VOUTH out_held 0 'vout_held'
+XQH   g_held d1_held d2_held 0 hamvari_quad
+XCH   in_held out_held d1_held d2_held g_held vcpx vcnx VBN VDD 0 hamvari_cascode
 
 .nodeset v(G)=0.4 v(IN)=0.78 v(D1)=0.33 v(D2)=0.33
 
@@ -78,19 +89,42 @@ print vds0 vgs_m1 alpha_015_030 alpha_030_050 alpha_050_080 alpha_vds0
 alterparam vc = 0
 reset
 op
-let cg = @n.xq.xm1a.nsg13_lv_nmos[cgg] + @n.xq.xm1a.nsg13_lv_nmos[cgsol] + @n.xq.xm1a.nsg13_lv_nmos[cgdol]
-let cg = cg + @n.xq.xm1b.nsg13_lv_nmos[cgg] + @n.xq.xm1b.nsg13_lv_nmos[cgsol] + @n.xq.xm1b.nsg13_lv_nmos[cgdol]
-let cg = cg + @n.xq.xm1c.nsg13_lv_nmos[cgg] + @n.xq.xm1c.nsg13_lv_nmos[cgsol] + @n.xq.xm1c.nsg13_lv_nmos[cgdol]
-let cg = cg + @n.xq.xm1d.nsg13_lv_nmos[cgg] + @n.xq.xm1d.nsg13_lv_nmos[cgsol] + @n.xq.xm1d.nsg13_lv_nmos[cgdol]
-let cg = cg + @n.xq.xm2a.nsg13_lv_nmos[cgg] + @n.xq.xm2a.nsg13_lv_nmos[cgsol] + @n.xq.xm2a.nsg13_lv_nmos[cgdol]
-let cg = cg + @n.xq.xm2b.nsg13_lv_nmos[cgg] + @n.xq.xm2b.nsg13_lv_nmos[cgsol] + @n.xq.xm2b.nsg13_lv_nmos[cgdol]
-let cg = cg + @n.xq.xm2c.nsg13_lv_nmos[cgg] + @n.xq.xm2c.nsg13_lv_nmos[cgsol] + @n.xq.xm2c.nsg13_lv_nmos[cgdol]
-let cg = cg + @n.xq.xm2d.nsg13_lv_nmos[cgg] + @n.xq.xm2d.nsg13_lv_nmos[cgsol] + @n.xq.xm2d.nsg13_lv_nmos[cgdol]
-let cap_g_ff = 1e15*cg + 12
-let cap_in_ff = 1e15*(@n.xc.xmc1.nsg13_lv_nmos[cjd] + @n.xc.xmc1.nsg13_lv_nmos[cgdol]) + 50 + 15
 let vgs_mc = v(rep) - v(vds0)
 let vin = v(IN)
-print cap_g_ff cap_in_ff vgs_mc vin
+print vgs_mc vin
+
+* held core at this operating point
+let held_g   = v(G)
+let held_in  = v(IN)
+let held_d1  = v(D1)
+let held_d2  = v(D2)
+let held_out = v(OUTC)
+set held_g   = $&held_g
+set held_in  = $&held_in
+set held_d1  = $&held_d1
+set held_d2  = $&held_d2
+set held_out = $&held_out
+alterparam vg_held   = $held_g
+alterparam vin_held  = $held_in
+alterparam vd1_held  = $held_d1
+alterparam vd2_held  = $held_d2
+alterparam vout_held = $held_out
+reset
+
+* G and IN driven together, so CLS carries no current
+* IIN is silenced here, because its 1 A reaches the held G through VBN.  The
+* frequency sits well above the VBN pole near 10 MHz, below which the sink's
+* mirror adds about 37 fF on G at tt.
+* cap_g_ff holds M1, M2, the sink, half of RLS and any extracted wiring on
+* G, and cap_in_ff MC1's drain, half of RLS and the 15 fF wiring on IN.
+* Neither holds CLS or the TIA's 50 fF.
+alter @IIN[acmag] = 0
+ac lin 1 100e6 100e6
+let omega = 2*pi*real(frequency)
+let cap_g_ff = -1e15*imag(i(VGH))/omega
+let cap_in_ff = -1e15*imag(i(VINH))/omega
+print cap_g_ff cap_in_ff
+alter @IIN[acmag] = 1
 
 * gain slope through the real cascodes
 ac lin 1 1e6 1e6

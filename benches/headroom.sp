@@ -10,6 +10,7 @@ Hamvari saturation margins at codes 0 and 31
 * extraction of capacitance leaves unchanged.
 
 .include cells/hamvari_top.spice
+.include benches/source_load.inc
 .include benches/fixture.inc
 .param iconst=10u
 .include benches/pins_dc.inc

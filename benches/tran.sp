@@ -10,6 +10,7 @@ Hamvari whole circuit from a supply ramp, then codes 0, 16 and 31
 * waveforms into figures.
 
 .include cells/hamvari_top.spice
+.include benches/source_load.inc
 .include benches/fixture.inc
 .param iconst=10u
 .include benches/nodeset.inc

@@ -21,6 +21,15 @@ GAIN_CODE_REF = 16      # code that must sit at 0 dB
 TARGET_RANGE  = 13.3    # dB from code 0 to code 31
 TC_STEP       = 0.20    # nominal dB shift of the chord per TC code
 
+# Height of code 16 above the chord through codes 0 and 31 at the trim
+# point.  The trimmed gain-law run at tt, 27 C and 1.2 V read 0.06 to
+# 0.21 dB over the nominal part and five mismatch samples, 0.13 dB on
+# average; the trim aims the chord this far below 0 dB.
+BOW_DB        = 0.13
+# The bow shrinks as TC moves VC up: 0.025 dB a TC code at tt, 27 C and
+# 1.2 V, on the nominal part and on one with a planted offset alike.
+BOW_PER_TC    = 0.025
+
 # An observed TS or TC step outside this band of the nominal one is taken
 # as a bad measurement, and the nominal step is used instead.
 STEP_PLAUSIBLE = (0.5, 2.0)
@@ -179,3 +188,32 @@ def refine(first, before, after, tc_step_db=TC_STEP, bow_db=0.0, bow_per_tc=0.0)
     tc, tc_clamped = _code(tc_raw)
     return Trim(first.ts, tc, first.ts_clamped, tc_clamped,
                 first.ts_raw, tc_raw)
+
+
+# ----------------------------------------------------------------------
+# Production procedure
+# ----------------------------------------------------------------------
+
+def procedure(measure, bow_db=BOW_DB, bow_per_tc=BOW_PER_TC):
+    """The production trim of one part: slope first, then centre, each
+    corrected with the step the part itself shows.
+
+    `measure(ts, tc)` returns the gains in dB at codes 0 and 31 with those
+    codes loaded, on the transistors or on the model.  It is called four
+    times at most.
+    """
+    start = measure(CODE_MID, CODE_MID)
+    first = solve(*start, bow_db=bow_db, bow_per_tc=bow_per_tc)
+
+    loaded = measure(first.ts, CODE_MID)
+    ts, ts_clamped, ts_raw = refine_ts(first.ts, start[1] - start[0],
+                                       loaded[1] - loaded[0])
+    if ts != first.ts:
+        loaded = measure(ts, CODE_MID)
+
+    centre = solve(*loaded, bow_db=bow_db, bow_per_tc=bow_per_tc)
+    guess = Trim(ts, centre.tc, ts_clamped, centre.tc_clamped, ts_raw, centre.tc_raw)
+    after = loaded
+    if guess.tc != CODE_MID:
+        after = measure(ts, guess.tc)
+    return refine(guess, loaded, after, bow_db=bow_db, bow_per_tc=bow_per_tc)
