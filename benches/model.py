@@ -58,11 +58,10 @@ def control(lines):
 # Control path: VC at a few codes, VMID, VBN and their noise
 # -----------------------------------------------------------------------------
 
-def control_run(name, temp, vdd, noise_codes=None):
+def control_run(name, temp, vdd):
     """VC = (VCP - VCN) / 2 and the gates' common mode VCM = (VCP + VCN) / 2
-    at the DAC points of the model.  VCM sits below VMID by the net
-    current into the resistor pair.  With noise_codes = (code, ts, tc) it
-    also takes the .noise of VC and VBN."""
+    at the DAC points of the model.  VCM differs from VMID by the net
+    current into the resistor pair, which changes with the code."""
     pins = " ".join(f"{k}={v}" for k, v in aftertrim.pin_params(16, 8, 8).items())
     lines = header(name, temp, vdd, ["control_block.inc", "source_load.inc"])
     lines += [f".param {pins}",
@@ -82,19 +81,6 @@ def control_run(name, temp, vdd, noise_codes=None):
                   f'echo "result vmid_{key[3:]} = $&vmid"',
                   f'echo "result vbn_{key[3:]} = $&vbn"',
                   "destroy all"]
-    if noise_codes:
-        # The supply is the nominal input of these runs, because ICONST's
-        # source has no AC value; only the output noise is read.
-        steps += [set_code(*noise_codes, vdd), "alter @VDD[acmag] = 1", "op",
-                  f"noise v(xtop.vcp, xtop.vcn) VDD lin 1 {NOISE_FREQ:g} {NOISE_FREQ:g}",
-                  "setplot noise1",
-                  "let vcn = mean(onoise_spectrum) / 2",
-                  'echo "result vc_noise = $&vcn"',
-                  "destroy all",
-                  f"noise v(xtop.vbn) VDD lin 1 {NOISE_FREQ:g} {NOISE_FREQ:g}",
-                  "setplot noise1",
-                  "let vbnn = mean(onoise_spectrum)",
-                  'echo "result vbn_noise = $&vbnn"']
     results = run(name, "\n".join(lines + control(steps)))
     out = {model.dac_key(*point): need(results, model.dac_key(*point), name)
            for point in model.DAC_POINTS}
@@ -104,10 +90,29 @@ def control_run(name, temp, vdd, noise_codes=None):
     for point in model.DAC_POINTS:
         key = f"vcm_{model.dac_key(*point)[3:]}"
         out[key] = need(results, key, name)
-    if noise_codes:
-        out["vc_noise"] = need(results, "vc_noise", name)
-        out["vbn_noise"] = need(results, "vbn_noise", name)
     return out
+
+
+def control_noise(name, temp, vdd, codes):
+    """.noise of VC and VBN in the whole macro at code 31, so that both
+    nodes carry the core's gates as their load.  The supply is the nominal
+    input, because ICONST's source has no AC value; only the output noise
+    is read."""
+    steps = ["alter @VDD[acmag] = 1", "op",
+             f"noise v(xtop.vcp, xtop.vcn) VDD lin 1 {NOISE_FREQ:g} {NOISE_FREQ:g}",
+             "setplot noise1",
+             "let vcn = mean(onoise_spectrum) / 2",
+             'echo "result vc_noise = $&vcn"',
+             "destroy all",
+             f"noise v(xtop.vbn) VDD lin 1 {NOISE_FREQ:g} {NOISE_FREQ:g}",
+             "setplot noise1",
+             "let vbnn = mean(onoise_spectrum)",
+             'echo "result vbn_noise = $&vbnn"']
+    text = aftertrim.deck(name, temp, vdd, f"IIN vtia IN dc {IIN_DC}", "\n".join(steps),
+                          code=31, ts=codes[0], tc=codes[1])
+    results = run(name, text)
+    return {"vc_noise": need(results, "vc_noise", name),
+            "vbn_noise": need(results, "vbn_noise", name)}
 
 
 # -----------------------------------------------------------------------------
@@ -155,11 +160,15 @@ def core_signal(name, temp, vdd, vcm_codes, vbn, vc_codes, vc_noise):
     low, high = IIN_DC * (1 - TRANSFER_SPAN), IIN_DC * (1 + TRANSFER_SPAN)
     steps = []
     for code in TRANSFER_CODES:
-        steps += [*set_vc(vcm_codes[code], vc_codes[code]), "save vil#branch",
+        steps += [*set_vc(vcm_codes[code], vc_codes[code]), "save all", "op",
+                  "let vin_dc = v(IN)", "let iout_dc = i(VIL)",
+                  f'echo "result op{code}_vin = $&vin_dc"',
+                  f'echo "result op{code}_iout = $&iout_dc"',
+                  "destroy all", "save vil#branch",
                   f"dc IIN {low:.6g} {high:.6g} {TRANSFER_STEP:.6g}",
                   "set filetype=ascii", f"write {name}_transfer{code}.raw vil#branch",
                   "destroy all"]
-    nodes = ["IN", "G", "D1C", "D2C", "OUT"]
+    nodes = model.LOOP_NODES
     steps += [*set_vc(vcm_codes[31], vc_codes[31]), "save all", "op"]
     for node in nodes:
         steps += [f"let node_{node.lower()} = v({node})",
@@ -181,6 +190,8 @@ def core_signal(name, temp, vdd, vcm_codes, vbn, vc_codes, vc_noise):
     lines = core_lines(name, temp, vdd, vcm_codes[31], vbn, f"IIN vtia IN dc {IIN_DC} ac 1")
     results = run(name, "\n".join(lines + control(steps)))
 
+    for code in TRANSFER_CODES:
+        aftertrim.check_op(results, f"op{code}", name)
     out = {f"node_{node.lower()}": need(results, f"node_{node.lower()}", name)
            for node in nodes}
     for code in TRANSFER_CODES:
@@ -273,8 +284,7 @@ def blocks(temp, vdd, codes=None, signal=True):
     transfers, noise and admittances are taken at the trim codes given
     (TS = TC = 8 without)."""
     ts, tc = (codes.ts, codes.tc) if codes else (8, 8)
-    results = control_run("block_control", temp, vdd,
-                          noise_codes=(31, ts, tc) if signal else None)
+    results = control_run("block_control", temp, vdd)
     centre = results[f"vcm_{model.dac_key(16, 8, 8)[3:]}"]
     results.update(core_sweep("block_sweep", temp, vdd, centre, results["vbn"]))
     if not signal:
@@ -282,6 +292,7 @@ def blocks(temp, vdd, codes=None, signal=True):
     dac = model.Dac.fit(results)
     vc_codes = {code: dac.vc(code, ts, tc) for code in TRANSFER_CODES}
     vcm_codes = {code: dac.vcm(code, ts, tc) for code in TRANSFER_CODES}
+    results.update(control_noise("block_noise", temp, vdd, (ts, tc)))
     results.update(core_signal("block_signal", temp, vdd, vcm_codes, results["vbn"],
                                vc_codes, (results["vc_noise"], results["vbn_noise"])))
     results.update(core_admittance("block_admittance", temp, vdd, vcm_codes[31],
@@ -329,14 +340,15 @@ def bench_model():
     print(f"model_law_error_db = {error:.4f}")
     print(f"model_code16_db = {centre:.4f}")
     print(f"model_bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.2f}")
-    print(f"model_peaking_db = {loop.peaking_db():.3f}")
+    print(f"model_peaking_code31_db = {loop.peaking_db():.3f}")
     print(f"model_thd_dbc = {transfers[31].thd_dbc(THD_AMPLITUDE):.2f}")
     print(f"model_hd3_dbc = {transfers[31].hd3_dbc(THD_AMPLITUDE):.2f}")
     print(f"model_input_noise_pa = {noise.input_noise() * 1e12:.3f}")
     print(f"model_iur_mv = {law.dac.iur * 1e3:.3f}")
     print(f"model_division_db = {law.core.division_db:.4f}")
     print(f"model_alpha_per_v = {float(law.core.alpha(0.0)):.4f}")
-    print(f"model_c_in_g_ff = {(loop.capacitance[:2, :2].sum()) * 1e15:.1f}")
+    # IN and G as one node, with the TIA's 50 fF
+    print(f"model_c_input_ff = {(loop.capacitance[:2, :2].sum()) * 1e15:.1f}")
 
     write_json("model.json", {
         "condition": condition(),

@@ -16,7 +16,10 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from hamvari import line, model, trim  # noqa: E402
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from hamvari import line, model  # noqa: E402
+from trim_study import bound_text  # noqa: E402
 
 CONFIG     = "signoff/hamvari.toml"
 CORNERS    = ["tt_1v20_27c", "ss_1v08_m40c", "ff_1v32_105c"]
@@ -51,7 +54,9 @@ def simulate(bench, folder, jobs, extra):
     print("running", " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{folder.name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "exited with" in done.stdout:
+    # a missed row also ends signoff sim with 1, and is recorded; a run that
+    # crashed writes no result and is caught when the results are read
+    if "exited with" in done.stdout or "runs failed" in done.stdout:
         raise RecordError(f"{bench} runs failed; see {OUT / (folder.name + '.log')}")
 
 
@@ -240,9 +245,9 @@ def mismatch_section(samples):
                 f"{'target miss':>13}")
     for corner in CORNERS:
         for label in LIMITS:
-            rows.append(f"{corner:<14}{label:<11}{bound_text(LIMITS[label]):>14}"
+            rows.append(f"{corner:<14}{label:<11}{bound_text(*LIMITS[label]):>14}"
                         f"{misses[corner][(label, 'limit')] / DRAWS:>12.2%}"
-                        f"{bound_text(TARGETS[label]):>16}"
+                        f"{bound_text(*TARGETS[label]):>16}"
                         f"{misses[corner][(label, 'target')] / DRAWS:>13.2%}")
     rows += ["", "The table counts the draws that the trim set to each code.", "",
              f"{'corner':<14}{'trim':<6}" + "".join(f"{code:>6}" for code in range(16))]
@@ -260,13 +265,6 @@ def mismatch_section(samples):
                     f"{np.mean(spread < 12.0):>9.2%}")
     rows.append("")
     return rows
-
-
-def bound_text(bounds):
-    low, high = bounds
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    return f">= {low:g}" if low is not None else f"<= {high:g}"
 
 
 # -----------------------------------------------------------------------------

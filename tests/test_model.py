@@ -17,8 +17,8 @@ DBN = 20 / math.log(10)
 # ----------------------------------------------------------------------
 
 def core_results(alpha=1.7, division_db=-0.45, bow=0.0, vcm_slope_db=0.0):
-    """A swept core with ln M = 2 alpha VC (1 + bow VC), and a gain that
-    falls by vcm_slope_db per volt of VCM."""
+    """A swept core with ln M = 2 alpha VC (1 + bow VC), whose gain moves
+    by vcm_slope_db per volt of VCM."""
     vc = np.round(np.arange(-0.40, 0.4001, 0.02), 3)
     gain = division_db + DBN * 2 * alpha * vc * (1 + bow * vc)
     step = 0.01
@@ -27,8 +27,10 @@ def core_results(alpha=1.7, division_db=-0.45, bow=0.0, vcm_slope_db=0.0):
 
 
 def dac_results(iur=0.015, ts_gain=0.025, vc16=0.012, vc16_per_ts=0.0004,
-                vc_per_tc=0.006, vcm16=0.64, vcm_per_v2=-0.09):
-    truth = model.Dac(iur, ts_gain, vc16, vc16_per_ts, vc_per_tc, vcm16, 0.0, vcm_per_v2, 0.0)
+                vc_per_tc=0.006, vcm16=0.64, vcm_per_v=0.02, vcm_per_v2=-0.09,
+                vcm_per_tc=-0.0004):
+    truth = model.Dac(iur, ts_gain, vc16, vc16_per_ts, vc_per_tc, vcm16, vcm_per_v,
+                      vcm_per_v2, vcm_per_tc)
     results = {}
     for code, ts, tc in model.DAC_POINTS:
         key = model.dac_key(code, ts, tc)
@@ -75,6 +77,9 @@ def test_dac_recovers_its_binary_law():
     assert dac.iur == pytest.approx(truth.iur, rel=1e-9)
     assert dac.ts_gain == pytest.approx(truth.ts_gain, rel=1e-9)
     assert dac.vc_per_tc == pytest.approx(truth.vc_per_tc, rel=1e-9)
+    assert dac.vcm_per_v == pytest.approx(truth.vcm_per_v, rel=1e-6)
+    assert dac.vcm_per_v2 == pytest.approx(truth.vcm_per_v2, rel=1e-6)
+    assert dac.vcm_per_tc == pytest.approx(truth.vcm_per_tc, rel=1e-6)
     for code, ts, tc in [(3, 5, 11), (29, 12, 2), (16, 8, 8)]:
         assert dac.vc(code, ts, tc) == pytest.approx(truth.vc(code, ts, tc), abs=1e-12)
         assert dac.vcm(code, ts, tc) == pytest.approx(truth.vcm(code, ts, tc), abs=1e-12)
@@ -83,7 +88,7 @@ def test_dac_recovers_its_binary_law():
 
 
 def test_law_composes_the_dac_and_the_core():
-    _, dac = dac_results(vcm_per_v2=0.0)
+    _, dac = dac_results(vcm_per_v=0.0, vcm_per_v2=0.0, vcm_per_tc=0.0)
     law = model.Law(model.Dac.fit(dac), model.Core.fit(core_results(alpha=1.7)))
     table = law.gains(8, 8)
 
@@ -91,6 +96,21 @@ def test_law_composes_the_dac_and_the_core():
     assert table[31] - table[0] == pytest.approx(DBN * 2 * 1.7 * 31 * 0.015, abs=1e-6)
     span, error, centre = law.figures(8, 8)
     assert error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_law_moves_each_code_with_its_common_mode():
+    truth, dac = dac_results()
+    core = model.Core.fit(core_results(alpha=1.7, vcm_slope_db=-10.0))
+    law = model.Law(model.Dac.fit(dac), core)
+    table = law.gains(5, 11)
+
+    # VCM0 of the sweep is 0.63 V, so every code sits 10 dB/V below the
+    # swept law by its own common mode less 0.63 V
+    for code in (0, 16, 31):
+        vc, vcm = truth.vc(code, 5, 11), truth.vcm(code, 5, 11)
+        assert table[code] == pytest.approx(float(core.gain_db(vc)) - 10.0 * (vcm - 0.63),
+                                            abs=1e-9)
+    assert truth.vcm(0, 5, 11) != pytest.approx(truth.vcm(31, 5, 11))
 
 
 def test_model_trim_centres_a_known_part():

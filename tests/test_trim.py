@@ -265,3 +265,46 @@ def test_refine_ts_rounds_up_past_the_slack():
 def test_refine_ts_rejects_a_negative_range():
     with pytest.raises(ValueError):
         trim.refine_ts(6, 13.0, -1.0)
+
+
+# ----------------------------------------------------------------------
+# Production procedure
+# ----------------------------------------------------------------------
+
+class Recorder:
+    """A part's measure() that keeps the codes it was called with."""
+
+    def __init__(self, part):
+        self.part, self.calls = part, []
+
+    def __call__(self, ts, tc):
+        self.calls.append((ts, tc))
+        return self.part.measure(ts, tc)
+
+
+def test_procedure_measures_in_order_and_corrects_both_codes():
+    part = Part(slope=0.40, level=-0.65, tc_step=0.17, strength=0.6)
+    measure = Recorder(part)
+    final = trim.procedure(measure)
+
+    first = trim.solve(*part.measure(), bow_db=trim.BOW_DB, bow_per_tc=trim.BOW_PER_TC)
+    ts, _, _ = trim.refine_ts(first.ts, part.range(8), part.range(first.ts))
+    assert ts != first.ts
+    centre = trim.solve(*part.measure(ts), bow_db=trim.BOW_DB, bow_per_tc=trim.BOW_PER_TC)
+    assert measure.calls == [(8, 8), (first.ts, 8), (ts, 8), (ts, centre.tc)]
+    assert final.ts == ts
+    # the TC correction uses the part's own step, measured at the final TS
+    aim = -trim.BOW_DB + trim.BOW_PER_TC * (final.tc - 8)
+    assert abs(part.gain(16, final.ts, final.tc) - aim) <= 0.5 * part.tc_step + 1e-9
+
+
+def test_procedure_skips_the_third_measurement_when_ts_holds():
+    part = Part(slope=trim.TARGET_RANGE / 31, level=0.4)
+    measure = Recorder(part)
+    final = trim.procedure(measure)
+
+    assert measure.calls[0] == (8, 8)
+    assert len(measure.calls) == 3
+    assert measure.calls[1] == (8, 8)
+    assert measure.calls[2] == (8, final.tc)
+    assert final.ts == 8

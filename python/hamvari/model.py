@@ -81,10 +81,10 @@ class Dac:
     trim's relative step, VC16 the code-16 skew with the part's own
     offset, s the skew's pull by the slope trim and t the centre-trim
     step.  VCM is the common mode of the cascode gates, on which both
-    drains ride.  It sits below VMID by the net current into the resistor
-    pair, and it sags with the code part u of VC, because the units and
-    sinks steered to the higher and the lower end of the pair no longer
-    sum to zero.  All
+    drains ride.  It differs from VMID by the net current into the
+    resistor pair, a millivolt or so at code 16, and it sags with the code
+    part u of VC, because the units and sinks steered to the higher and
+    the lower end of the pair no longer sum to zero.  All
     are fitted to the control path solved at codes 0, 16 and 31 with TS
     at 0, 8 and 15, and at code 16 with TC at 0 and 15.  Any other code
     is computed from them, so a DAC that departs from its binary law
@@ -145,18 +145,20 @@ class Dac:
 
 @dataclass(frozen=True)
 class Core:
-    """Current gain of the core at 1 MHz against VC and VCM.
+    """Current gain of the core at 1 MHz against VC and VCM, in dB.
 
-        G = D exp(2 alpha(VC) VC) + (VCM - VCM0) dG/dVCM(VC)
+        G = D exp(2 alpha(VC) VC)
+        G_dB(VC, VCM) = 20 log10 G + (VCM - VCM0) dG_dB/dVCM(VC)
 
     D is the source division, the gain at VC = 0.  alpha is the DIBL
     coefficient of the law, ln M / 2 VC, which carries the cascodes'
     source gain and MC2's VGS growth.  It varies with VC, and that
     variation is the law's bow.  Both are computed from the gain swept
-    through the real cascodes about the corner's own VMID (VCM0), and
-    alpha is interpolated linearly between the sweep points.  A second
-    sweep with VCM lowered by a few millivolts gives the gain's slope
-    against VCM, which moves both drains and so alpha.
+    through the real cascodes about VCM0, the gates' common mode that the
+    control path gives at code 16 at the same corner, and alpha is
+    interpolated linearly between the sweep points.  A second sweep with
+    VCM lowered by a few millivolts gives the gain's slope against VCM,
+    which moves both drains and so alpha.
     """
 
     sweep_vc: np.ndarray = field(repr=False)
@@ -279,9 +281,10 @@ class InputLoop:
     current into every node, each held at its operating point by a
     source, while node j alone is driven; the entries are computed from
     one frequency, and G and C are taken as constant.  The input loop
-    (IN and G through M1, MC1 and D1) sets the lowest pole pair, which
-    are roots of det(G + sC) = 0.  The same deck serves an extracted cell
-    and a schematic, because it names nodes only.
+    (IN and G through M1, MC1 and D1) sets the complex pole pair, and the
+    level shift RLS with CLS a real pole below 1 MHz, all roots of
+    det(G + sC) = 0.  The same deck serves an extracted cell and a
+    schematic, because it names nodes only.
     """
 
     conductance: np.ndarray = field(repr=False)
@@ -344,8 +347,9 @@ class Transfer:
     current less its bias.  The harmonics are computed from it over one
     period of the input; for a small swing A they reduce to
     HD2 = a2 A / 2 a1 and HD3 = a3 A^2 / 4 a1, the law's curvature at the
-    signal swing.  The input pole is far above 10 MHz, so the static
-    transfer stands for the signal frequency.
+    signal swing.  The input loop's poles lie far above 10 MHz, so the
+    static transfer stands for the signal frequency; the level shift's
+    pole below 1 MHz moves the small-signal gain by under 0.1 dB.
     """
 
     bias:  float
