@@ -201,13 +201,16 @@ def mismatch_section(samples):
         seed = entry["condition"]["seed"]
         by_corner.setdefault(corner, {}).setdefault(seed, {})[(temp, vdd)] = entry["blocks"]
 
-    misses, histograms, spreads = {}, {}, {}
+    misses, histograms, spreads, offsets = {}, {}, {}, {}
     for corner in CORNERS:
         seeds = by_corner.get(corner, {})
         if len(seeds) != SAMPLES or any(len(s) != len(CONDITIONS) for s in seeds.values()):
             raise RecordError(f"{corner}: incomplete mismatch samples")
         ordered = [seeds[seed] for seed in sorted(seeds, key=int)]
         template = ordered[0][CONDITIONS[0]]
+        trimmed = [law_of(sample[TRIM_POINT]) for sample in ordered]
+        offsets[corner] = (np.std([law.core.division_db for law in trimmed], ddof=1),
+                           np.std([law.dac.vc(16, 8, 8) for law in trimmed], ddof=1))
         matrix = [sum((vector(sample[c]) for c in CONDITIONS), []) for sample in ordered]
         width = len(vector(template))
         drawn = model.draws(matrix, DRAWS, DRAW_SEED)
@@ -254,6 +257,12 @@ def mismatch_section(samples):
     for corner in CORNERS:
         for name, count in zip(("TS", "TC"), histograms[corner]):
             rows.append(f"{corner:<14}{name:<6}" + "".join(f"{n:>6}" for n in count))
+    rows += ["", "The spread of the samples themselves, which the draws keep: the core's gain at",
+             "VC = 0 (the M1/M2 offset) and VC at code 16 (the DAC's offset), at 27 C and",
+             "1.2 V.  A standard deviation over 20 samples is itself uncertain by about 16%.", "",
+             f"{'corner':<14}{'division dB':>14}{'VC16 mV':>10}"]
+    for corner in CORNERS:
+        rows.append(f"{corner:<14}{offsets[corner][0]:>14.3f}{offsets[corner][1] * 1e3:>10.3f}")
     rows += ["", "The trimmed range at -40 C and the corner's supply over the draws (dB).", "",
              f"{'corner':<14}{'mean':>8}{'sigma':>8}{'1%':>8}{'5%':>8}{'least':>8}"
              f"{'< 12.3':>9}{'< 12.0':>9}"]
