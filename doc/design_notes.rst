@@ -7,9 +7,10 @@ Hamvari design notes
 
 Each figure in these notes names its run and says whether the drawn
 cells (quad, DAC array, buffer) were simulated from their extraction or
-everything from the schematic.  Nothing is modelled yet.  The core figures
-below are from ``make core`` on the schematic of the current netlists; the
-bench probes the quad's devices by name, so it runs with ``--schematic``.  The core bench measures the mirror pair and cascodes
+everything from the schematic.  Figures of the behavioural model are named
+as the model's (section 7).  The core figures below are from ``make core``
+with the quad simulated from its extraction, run on the change of commit
+7f8f935.  The core bench measures the mirror pair and cascodes
 before the control path is involved.  Its bias comes from
 bench sources, VDS0 follows the law of the reference (0.2466 V plus
 0.089 V times T/300.15 K) and M1 runs at its working current of 35 to
@@ -68,14 +69,25 @@ side, L = 0.13 um) beside the device sweep of the plan, which used one
 
 Alpha is a little lower than the plan's at every VDS, because M1 and M2
 carry 35 to 86 uA rather than 2 uA, and it falls by 15% from -40 to
-105 C along the VDS0 law at tt.  The capacitance from the operating point
-is 162 to 181 fF on G (with a 12 fF wiring estimate) and 96 to 98 fF on
-IN over the three corners and all three temperatures, against 0.25 pF
-budgeted for the two nodes together; the TIA's 50 fF comes on top.  The
-drawn quad's own bench reads 179 to 180 fF on G from its extraction
-(``signoff run signoff/hamvari_quad.toml``).  The gain at VC = 0
-(``division_db``, the source division) is -0.30 to -0.32 dB at ff,
--0.46 to -0.48 dB at tt and -0.60 to -0.66 dB at ss.
+105 C along the VDS0 law at tt.
+
+The bench reads the capacitance of G and IN as the AC admittance at
+100 MHz of a second core whose loop nodes are held at the fixture's
+operating point.  G and IN are driven together, so CLS carries no current,
+and only nodes are named, so the bench runs on the extracted quad.  Over
+the three corners and all three temperatures G reads 190 to 202 fF (M1,
+M2, the level-shift sink, half of RLS and the quad's drawn wiring) and IN
+52 to 55 fF (MC1's drain, half of RLS and 15 fF of wiring).  The TIA's
+50 fF comes on top, against 0.25 pF budgeted for the two nodes together.
+At tt and 27 C the schematic quad reads 175 fF on G, and the extraction
+adds 20 fF, of which 10.8 fF is wiring.  The figures that the bench gave
+before, by probing the schematic's devices by name (162 to 181 fF on G
+with a 12 fF wiring estimate, 96 to 98 fF on IN with the TIA's 50 fF),
+left out the sink and RLS.  Below about 10 MHz, the pole of the bench's
+own VBN diode, the sink's mirror adds about 37 fF on G, so the reading is
+taken well above it.  The gain at VC = 0 (``division_db``, the source
+division) is -0.30 to -0.32 dB at ff, -0.47 to -0.48 dB at tt and -0.60
+to -0.67 dB at ss.
 
 2. Design choices that differ from the plan
 ===========================================
@@ -261,8 +273,10 @@ was checked with the bench named.
        the DAC's top unit by name.
      - The input voltage is read from the operating point, the planted
        offset finds M2's units in whatever netlist is under test, and
-       ``make headroom`` and ``make core`` run on the schematic, whose DC
-       state equals the capacitance-only extraction's.
+       ``make headroom`` runs on the schematic, whose DC state equals the
+       capacitance-only extraction's.  ``make core`` now reads its
+       capacitances from node admittances and runs on the extraction
+       (section 1).
    * - The planted two-sigma offset of ``code16_offset`` reached only
        16 of M2's 32 fingers once the quad was simulated from its
        extraction, so the bench tested about one sigma.
@@ -336,6 +350,16 @@ while drawing are listed below.
   scripts raise an exception on an error.
 - Magic gives a shorted dummy the whole tie diffusion as its source area.
   Its terminals are on one rail, so no current flows.
+
+Magic extracts the body of every rppd segment (the PolyRes region under
+the salicide block) as a node of its own, so the 24 segments of RP, RN and
+the two dummies appear in the DAC's extraction as loose nets, which the
+sign-off ties off with 1e15 Ohm.  Each carries about 0.9 fF, mostly to
+VSS, 21.8 fF in all.  They are the resistor bodies, not floating metal:
+tying one to a rail would short its segment, and the kit's rppd model
+already holds the body's capacitance at both terminals.  The layout is
+left as drawn (read from ``flat.ext`` of ``signoff extract`` and the
+rppd PCell's code).
 
 hamvari_cascode stays a schematic, because Magic cannot extract the kit's
 isolbox, and the reference and the DAC's bias chain stay schematics with
@@ -511,7 +535,7 @@ scratch run at 27 C).
 6. Planted faults
 =================
 
-Two faults are planted by patches in ``tests/faults/``, each applied by
+Three faults are planted by patches in ``tests/faults/``, each applied by
 ``signoff run`` to a copy of the project.
 
 * ``quad_m1_unit_on_d2``: one unit of M1 in the quad's layout script has
@@ -533,7 +557,221 @@ Two faults are planted by patches in ``tests/faults/``, each applied by
   not inside the macro was not traced; the macro keeps its kick, and its
   startup row is met at every corner.
 
+* ``dac_d1_drivers_crossed``: the two inverters that drive gain bit D1 in
+  the DAC's bias chain have their outputs crossed, so bit 1's units steer
+  to the wrong resistor at every code and the law zigzags by up to five
+  units, while the model's DAC, fitted at codes 0, 16 and 31, stays
+  binary.  It is aimed at ``model_agreement``, because the bias chain is a
+  schematic in every row.  On a patched copy the model bench read 3.14,
+  3.07 and 2.94 dB at tt, ss and ff (``signoff sim`` of ``model``, drawn
+  cells extracted), with the trim moving TS to 12 and 13 unclamped.
+
 The macro's start-up row is not the fault's target: with the fault listed
 in ``signoff/hamvari.toml``, ``signoff run --only faults`` also started a
 run of every row of the macro on a clean copy, which would double the time
 of CI.
+
+7. Behavioural model
+====================
+
+The model (``python/hamvari/model.py``) joins the control DAC to the gain
+core.  The DAC is the binary law VC = (k - 16) Iu R (1 + g (TS - 8)) plus
+the code-16 skew, the skew's pull by TS and the centre-trim step, and the
+common mode VCM of the cascode gates with its sag against the code.  The
+core's gain is D exp(2 alpha(VC) VC), with D the source division and alpha
+the DIBL coefficient of the law, interpolated between the points of a VC
+sweep, plus the gain's slope against VCM.  The bandwidth comes from a
+nodal small-signal model of IN, G, D1, D2 and OUT, the distortion from a
+polynomial fitted to the static transfer of the core, and the input noise
+from the .noise contributions of the core and of the control path.  Every
+parameter is taken from block runs at the corner in question, listed in
+the table below; the DAC's parameters are fitted by least squares, the
+rest computed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Block run
+     - Deck
+     - Parameters
+   * - control
+     - reference, buffer, DAC bias chain and unit array with the top
+       level's wire loads (``benches/control_block.inc``), solved at codes
+       0, 16 and 31 with TS at 0, 8 and 15, and at code 16 with TC at 0
+       and 15
+     - Iu R, the slope-trim step, the skew, the centre-trim step, VCM and
+       its sag
+   * - core sweep
+     - quad and cascodes with the TIA source and the slicer load
+       (``benches/core_block.inc``), VCP and VCN from sources, gain at
+       1 MHz for VC from -0.40 to +0.40 V in 20 mV steps about VCM at code
+       16, and again 10 mV lower
+     - D, alpha(VC), the slope against VCM
+   * - core signal
+     - the same core at the VC of codes 0, 16 and 31: the load current
+       against the TIA current over +-45% of its bias, .noise at OUT at
+       10 MHz by device, and the AC transfer from VC and from VBN to OUT
+     - distortion, the core's noise
+   * - core admittance
+     - the same core with IN, G, D1, D2 and OUT held at the operating
+       point of code 31 and each driven in turn at 100 MHz
+     - the G and C matrices
+   * - macro noise
+     - the whole macro at code 31, .noise at VC and at VBN
+     - the control path's noise
+
+The ``model`` bench (``benches/model.py``) trims the transistors with the
+production procedure at 27 C and 1.2 V, reads their gain at every code at
+the corner, runs the blocks and evaluates the model at the transistors'
+own trim codes.  ``model_agreement`` is the largest distance between the
+two tables.  The table below compares the model's figures with the
+transistors' at each corner's own temperature and supply.  The model's
+come from ``signoff sim`` of the ``model`` bench at commit 0cc98f8 (the
+bench part of ``make model``), and the transistors' from the same run's
+gain table and from ``signoff sim`` of the ``ac``, ``thd`` and ``noise``
+benches on the same code.  The quad, the DAC array and the buffer were
+simulated from their extraction throughout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, model / transistors
+     - tt, 27 C, 1.2 V
+     - ss, -40 C, 1.08 V
+     - ff, 105 C, 1.32 V
+   * - trim codes TS, TC (transistors)
+     - 6, 7
+     - 6, 8
+     - 7, 6
+   * - largest gain distance over the codes (dB)
+     - 0.023
+     - 0.034
+     - 0.040
+   * - range (dB)
+     - 13.274 / 13.295
+     - 12.299 / 12.322
+     - 12.909 / 12.970
+   * - bandwidth at code 31 (MHz)
+     - 552.4 / 547.4
+     - 656.5 / 651.2
+     - 464.8 / 459.7
+   * - peaking at code 31 (dB)
+     - 0.349 / 0.295
+     - 0.362 / 0.305
+     - 0.316 / 0.263
+   * - THD at 20% of the bias, code 31 (dBc)
+     - -58.5 / -53.3
+     - -44.7 / -44.2
+     - -47.4 / -47.2
+   * - input noise at 10 MHz (pA/rtHz)
+     - 5.107 / 4.989
+     - 4.961 / 4.887
+     - 5.438 / 5.276
+
+The model's THD at tt is 5 dB below the transistors' 10 MHz transient,
+while at ss and ff, where the distortion is largest, the two agree within
+0.6 dB.  The difference at tt was not traced.  The distortion is mostly
+second-order (the model's HD3 alone is -68 to -76 dBc at code 31), so the
+law's third-order curvature is not what sets the THD row.  The input
+noise is dominated by M1 and M2 (3.5 to 3.8 pA/rtHz), then VBN's noise
+through the level-shift sink (2.1 to 2.9 pA/rtHz), the slicer load, VC's
+noise and the level shift itself.  A model bench took about 100 s at each
+corner in ``signoff sim`` with the three corners run side by side.
+
+The failures met while building the model are in the table below, each
+from ``signoff sim`` of the ``model`` bench at tt with the drawn cells
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model's range was 1.5% short of the transistors', 0.096 dB at
+       codes 0 and 31.
+     - The core was swept about VMID at code 16, but VMID sags by about
+       5 mV at codes 0 and 31 with TS = 8 (read at each point of the
+       control run), and both drains ride on it.
+     - The DAC carries VCM's sag against the code, and the core is swept
+       a second time 10 mV lower.  The distance fell to 0.049 dB.
+   * - The range was still 0.6% short.
+     - VCP and VCN do not sit symmetric about VMID, because the net current
+       into the resistor pair is not zero: at code 31 their mean sat 3 mV
+       below VMID in the top level.
+     - VCM is the mean of VCP and VCN, read at every point.  The distance
+       fell to 0.023 dB.
+   * - The first bandwidth model, a loop of lumped node admittances each
+       taken with the other nodes held, read 1.2 dB low at 1 MHz and gave
+       1.2 dB of peaking against 0.3 dB.
+     - Holding a node puts the drain conductance of the cascode beside it
+       into that node's admittance, which the circuit, with the node free,
+       does not see.
+     - The full admittance matrix of the five nodes, solved as a network.
+       It reads 6.218 dB at 1 MHz against 6.237 dB in the top level, and
+       552 MHz against 547 MHz.
+   * - The .noise of VC and VBN in the control run stopped, the first
+       with "too many iterations without convergence" and the second with
+       "ac input not found".
+     - ICONST's current source was the noise input, and it has no AC
+       value.  Why the first analysis did not converge was not traced.
+     - The supply is the noise input, with an operating point solved
+       first.  The noise is now taken in the whole macro, where VBN
+       carries the level-shift sink's gates, and the model's noise fell
+       by about 1%.
+
+``make model`` (``doc/model_records.txt``) writes the model's gain at every
+code over 1.08, 1.2 and 1.32 V and eight temperatures from -40 to 105 C at
+each corner, trimmed by the production procedure on the model; its THD
+from 5% to 40% of the input bias at codes 0, 16 and 31; and a trim of
+10,000 draws a corner.  Its block runs took 2138 s with five jobs on
+commit 7f8f935, whose block decks are those of the present code.  The
+nominal records show a range of 12.30 dB at worst (ss, -40 C, 1.08 V), a
+law error of 0.318 dB at worst and code 16 within -0.213 to +0.133 dB.
+
+The draws take their spread from 20 fixed-seed mismatch samples of the
+block runs, and that spread is itself a sample.  The 20 core samples put
+a standard deviation of 0.46 to 0.51 dB on the gain at VC = 0, and their
+M1/M2 threshold difference spread by 2.64 mV, against 1.71 mV from the
+kit's 3.9 mV um over 80 um by 0.13 um a side.  The same seeds in the whole
+macro drew 1.69 mV, and 80 seeds of the core deck drew 1.87 mV (threshold
+shifts read by ``print`` of each finger's delvto in ngspice).  The
+untrimmed code-16 sigma of the transistors over those seeds is 0.297 dB
+(the stretch row).  The draws therefore carry an M1/M2 offset about 1.5
+times too wide, and their code-16 and law-error shares below are an upper
+estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Share of draws missing the limit
+     - tt
+     - ss
+     - ff
+   * - range, at least 12 dB
+     - 0.02%
+     - 3.22%
+     - 0.00%
+   * - law error, at most 0.5 dB
+     - 1.90%
+     - 1.91%
+     - 8.52%
+   * - code 16 within 0.3 dB
+     - 1.89%
+     - 0.94%
+     - 15.49%
+
+At ss and -40 C the model's trimmed range has a mean of 12.48 dB and a
+sigma of 0.32 dB over the draws, with 28.6% below the 12.3 dB design
+target and its 5% point at 12.050 dB.  The 20 transistor instances of
+``make trim`` (commit d429e13) had 9 of 20 below 12.3 dB and their lowest,
+about the 5% point of 20, at 12.051 dB.  The two agree within the
+uncertainty of 20 instances (9 of 20 spans about 23% to 68% at 95%).  The
+range does not depend on the M1/M2 offset, so the wide offset of the
+draws does not reach it.  At ff the trim sets TC to 0 in 3.2% of the
+draws, where the 20 instances went no lower than 1, which is the wide
+offset of the draws at work.

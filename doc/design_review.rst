@@ -227,3 +227,77 @@ a run is named.  The fixes were checked on the drawn and extracted core with
        error when VREF leaves 0.4 to 0.9 V, VDS0 leaves 0.2 to 0.5 V or
        VMID is more than 40 mV from VREF.
      - ``buffer_stability`` row, ff 1.32 V 105 C among its points
+
+3. Review before the model and the control logic
+================================================
+
+The drawn core was reviewed again before the behavioural model and the
+control logic were built, because both attach to what is now drawn.  The
+failing cases below are the review's hand computations on the trimmed gain
+tables of a clean-clone CI run, and its timing of two small decks.  The
+model's figures in the fix column come from ``signoff sim`` of the
+``model`` bench at the three locked corners, with the quad, the DAC array
+and the buffer simulated from their extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R13
+     - A model built from the core bench's figures is straight, because
+       its slope is the central difference of VC = +-0.2 V, and the bench
+       biases the drains from a typed-in VDS0 law 9 to 12 mV above the
+       circuit's own.  Against the trimmed table at ss 1.08 V -40 C that
+       law is 0.50 dB off at code 0, and codes 0 to 2 and 30 to 31 lie
+       outside the sweep.  The bench's capacitance probes name schematic
+       devices that the extracted quad does not have.
+     - serious
+     - The model's law is a sweep of VC from -0.40 to +0.40 V in 20 mV
+       steps through the real cascodes, about the common mode of the
+       cascode gates that the control path gives at the corner, and a
+       second sweep 10 mV lower gives the gain's slope against that
+       common mode.  The DAC is fitted at codes 0, 16 and 31 and carries
+       the common mode's sag with the code.  The model is evaluated at the
+       transistors' own trim codes, and node capacitances come from an AC
+       admittance matrix of the core's nodes.  ``core.sp`` reads its
+       capacitances the same way and runs on the extraction.  The model
+       agrees with the transistors within 0.023 to 0.040 dB at the three
+       corners.
+     - ``model_agreement`` at every corner; the model's pytest cases with
+       a known law and a known pole pair
+   * - R14
+     - A DAC unit left out of a bit does not reach ``model_agreement``,
+       because every row simulates the DAC array from its extraction, and
+       one MSB unit moves a model read at codes 0 and 31 by only 0.2 dB.
+     - serious
+     - The planted fault crosses the drivers of gain bit D1 in the DAC's
+       bias chain, which every row simulates as a schematic.  On a patched
+       copy the model bench read 2.9 to 3.1 dB at the three corners.
+     - ``[[fault]]`` ``dac_d1_drivers_crossed`` with ``fails =
+       "spec:model_agreement"`` in ``signoff/hamvari.toml``
+   * - R15
+     - A free-running 100 MHz clock fed to the logic as an analog source
+       with 100 ps edges multiplies the tran bench's time points by 5.5,
+       so each whole-circuit transient grows from about 5 to 28 minutes.
+     - serious
+     - Not built yet.  The clock of the co-simulated registers will stay
+       in the digital domain, or come in short bursts around reset and the
+       three code loads.
+     - the tran bench's run time in the CI record, once hamvari_ctrl runs
+       in it through ``d_cosim`` (listed in ``signoff/pending`` as
+       ``cell-hamvari_ctrl``)
+   * - R16
+     - ``dac_bridge`` defaults to 1.0 V high and 0.5 V unknown, so at ff
+       1.32 V a bit driver draws 6.3 uA and an unknown output reads as 0,
+       and before reset the macro sits at code 0 with TS = TC = 0.
+     - moderate
+     - Not built yet.  The bridges will drive the pins at the corner's
+       supply, and reset will be asserted from time zero.
+     - ``startup`` with the logic in the loop, and a check in the tran
+       bench that no pin sits at an unknown level after the ramp (with
+       ``cell-hamvari_ctrl`` in ``signoff/pending``)

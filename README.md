@@ -37,9 +37,11 @@ The table below lists the leaf cells. Each is one hand-written ngspice subcircui
 
 `cells/hamvari_top.spice` wires them together and is included by the benches.
 
+The behavioural model, `python/hamvari/model.py`, joins the DAC's binary law to the core's gain law exp(2 alpha VC) with its source division and bow, and adds the input loop's poles from a nodal admittance matrix, the distortion of the core's static transfer and the input noise from the .noise contributions. It takes every parameter from block runs of the transistors that the `model` bench makes at the same corner (design notes, section 7), and it agrees with the transistors within 0.023 to 0.040 dB at every code at the three corners.
+
 ## 2 Results
 
-The table below holds every row as the clean-clone CI run of 2026-12-26 on commit 18c13f3 measured it (`signoff run signoff/hamvari.toml`, whose spec check took 1649 s; the whole of `.ci/run` took 1703 s on 8 cores, which a `make trim` run of five jobs shared for its whole length; a clean-clone run on commit ef99989 gave the same figures in 1038 s with the cores to itself). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows below the locked ones are the project's own. The model, logic, reset and flow rows have no bench yet and are pending. Of the two stretch rows, the untrimmed code-16 sigma is met (0.297 dB against 0.3 dB, 20 samples at tt) and the bandwidth misses, as the plan expected (441 MHz against 600 MHz).
+The table below holds every row as the clean-clone CI run of 2026-12-26 on commit 18c13f3 measured it (`signoff run signoff/hamvari.toml`, whose spec check took 1649 s; the whole of `.ci/run` took 1703 s on 8 cores, which a `make trim` run of five jobs shared for its whole length; a clean-clone run on commit ef99989 gave the same figures in 1038 s with the cores to itself). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows below the locked ones are the project's own. The `model_agreement` row was added after that run: its figure comes from `signoff sim` of the `model` bench at the three corners on commit 0cc98f8, with the same extracted cells. The logic, reset and flow rows have no bench yet and are pending. Of the two stretch rows, the untrimmed code-16 sigma is met (0.297 dB against 0.3 dB, 20 samples at tt) and the bandwidth misses, as the plan expected (441 MHz against 600 MHz).
 
 | Row | Worst figure and where | Verdict |
 |---|---|---|
@@ -58,6 +60,7 @@ The table below holds every row as the clean-clone CI run of 2026-12-26 on commi
 | function | 5.893 dB (at least 4) at ss_1v08_m40c ramp_us=10; 3 values from 5.893 to 6.714 | met |
 | startup | 3.009 us (at most 20) at ss_1v08_m40c ramp_us=1; 6 values from 0.031 to 3.009 | met |
 | buffer_stability | 117.5607 deg (at least 60) at ff_1v32_105c temp=105; 6 values from 117.56 to 122.81 | met |
+| model_agreement | 0.0398 dB (at most 0.3) at ff_1v32_105c; 3 values from 0.0225 to 0.0398 | met |
 | gain_range_mismatch_corners | 12.0957 dB (at least 12) at ss_1v08_m40c temp=-40 sample 1; 20 values from 12.096 to 13.998 | met |
 | gain_law_error_mismatch_corners | 0.3219 dB (at most 0.5) at ss_1v08_m40c temp=-40 sample 3; 20 values from 0.0938 to 0.3219 | met |
 | code16_gain_mismatch_corners | -0.2298 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=105 vdd=1.08 sample 2; 40 values from -0.2298 to 0.2261 | met |
@@ -94,11 +97,11 @@ The reference stays a schematic, but it has its own configuration, `signoff/hamv
 
 ## 4 Planted faults
 
-Two deliberate test bugs live as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and requires the named check to fail there. `quad_m1_unit_on_d2.patch` wires the drain of one M1 unit of the quad's layout script to D2, which LVS in `signoff/hamvari_quad.toml` must catch. `ref_no_core_kick.patch` wires the gate of the reference's start-up device to NGATE, so that the kick never conducts, which the reference's start-up row in `signoff/hamvari_ref.toml` must catch. The circuit fault that must move a figure of the model and the logic fault come with the model and the control logic.
+Three deliberate test bugs live as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and requires the named check to fail there. `quad_m1_unit_on_d2.patch` wires the drain of one M1 unit of the quad's layout script to D2, which LVS in `signoff/hamvari_quad.toml` must catch. `ref_no_core_kick.patch` wires the gate of the reference's start-up device to NGATE, so that the kick never conducts, which the reference's start-up row in `signoff/hamvari_ref.toml` must catch. `dac_d1_drivers_crossed.patch` crosses the outputs of the two inverters that drive gain bit D1 in the DAC's bias chain, so that bit 1's units steer to the wrong resistor at every code while the model's DAC, fitted at codes 0, 16 and 31, stays binary, which the locked `model_agreement` row that `signoff/hamvari.toml` includes must catch. The logic fault comes with the control logic.
 
 ## 5 Open items
 
-The model, logic, reset and flow rows have no bench yet. They, the parts that are not built (the behavioural model, the control logic and its flow, and their planted faults) and two saturation margins that `make headroom` shows at the trim codes' ends are listed with their reasons in `signoff/pending`. The last `make trim` (`doc/trim.txt`: 20 fixed-seed instances at each locked corner) and `make crossings` (`doc/crossings.txt`) runs, on commit d429e13, found no instance and no crossing that misses a limit; their margins against the design targets are in the design notes, section 5. Design notes, with the characterisation of the core, the drawn cells, each design failure and the recorded attempts, are in `doc/design_notes.rst`, and the reviews are in `doc/design_review.rst`.
+The logic, reset and flow rows have no bench yet. They, the parts that are not built (the control logic, its flow and its planted fault) and two saturation margins that `make headroom` shows at the trim codes' ends are listed with their reasons in `signoff/pending`. The last `make model` (`doc/model_records.txt`, commit 8f01918, block runs of commit 7f8f935) trimmed 10,000 mismatch draws a corner on the model. Its share of draws that miss a limit is highest at ff (15.5% for code 16 and 8.5% for the law error), but the 20 block samples that the draws take their spread from carry an M1/M2 offset about 1.5 times the kit's figure, so those shares are an upper estimate (design notes, section 7). The last `make trim` (`doc/trim.txt`: 20 fixed-seed instances at each locked corner) and `make crossings` (`doc/crossings.txt`) runs, on commit d429e13, found no instance and no crossing that misses a limit; their margins against the design targets are in the design notes, section 5. Design notes, with the characterisation of the core, the drawn cells, each design failure and the recorded attempts, are in `doc/design_notes.rst`, and the reviews are in `doc/design_review.rst`.
 
 ## 6 Use
 
@@ -106,15 +109,16 @@ Two commands set up and run everything on a fresh machine with the tools below.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: the trimmed gain table of codes 0 to 31 at the typical corner and -40, 27 and 105 C |
-| `make check` | the tests: pytest on the measurement package, then `signoff run` on each configuration in `signoff/`, and the list in `signoff/pending` |
+| `make` | the main job: trims the part at 27 C and 1.2 V and prints the trimmed gain table of codes 0 to 31 at -40, 27 and 105 C, at the typical process and 1.2 V, with the trim codes |
+| `make check` | the tests: pytest on the measurement and model package, then `signoff run` on each configuration in `signoff/`, and the list in `signoff/pending` |
 
-Both make the Python packages that the project imports (numpy and pytest) in a venv under `build/`, so an empty HOME will do, and `.ci/run` calls `make check`, which also draws the cells first. The targets in the table below run outside CI, and each records its result in `doc/`.
+Both make the Python packages that the project imports (numpy and pytest) in a venv under `build/`, so an empty HOME will do, and both draw the cells first. `.ci/run` calls both. `make` prints its table at the end, and keeps the run under `build/gaintable/`. The targets in the table below run outside CI, and each records its result in `doc/`.
 
 | Command | What it does |
 |---|---|
 | `make layout` | the drawn cells' GDS under `build/gds/`; `make layout-png` draws their pictures in `doc/` |
 | `make core` | the core characterisation at the three corners and -40, 27 and 105 C |
+| `make model` | the behavioural model's records into `doc/model_records.txt`: the gain over supply and temperature, THD against input amplitude, and the trim over 10,000 mismatch draws |
 | `make headroom` | the saturation margins of the cascodes and the DAC's top unit into `doc/headroom.txt` |
 | `make crossings` | the short benches at the crossings of process and passives into `doc/crossings.txt` |
 | `make trim` | the production trim of 20 fixed-seed mismatch instances, rechecked at every corner, into `doc/trim.txt` |
