@@ -677,8 +677,10 @@ second-order (the model's HD3 alone is -68 to -76 dBc at code 31), so the
 law's third-order curvature is not what sets the THD row.  The input
 noise is dominated by M1 and M2 (3.5 to 3.8 pA/rtHz), then VBN's noise
 through the level-shift sink (2.1 to 2.9 pA/rtHz), the slicer load, VC's
-noise and the level shift itself.  A model bench took about 100 s at each
-corner in ``signoff sim`` with the three corners run side by side.
+noise and the level shift itself.  In the clean-clone CI run of commit
+7e8fdd7 the model bench took 44 s at tt, 120 s at ss and 135 s at ff, on
+8 cores shared with the other rows, and its figures equal those above
+(``model_agreement`` 0.0225, 0.0337 and 0.0398 dB).
 
 The failures met while building the model are in the table below, each
 from ``signoff sim`` of the ``model`` bench at tt with the drawn cells

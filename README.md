@@ -41,7 +41,7 @@ The behavioural model, `python/hamvari/model.py`, joins the DAC's binary law to 
 
 ## 2 Results
 
-The table below holds every row as the clean-clone CI run of 2026-12-26 on commit 18c13f3 measured it (`signoff run signoff/hamvari.toml`, whose spec check took 1649 s; the whole of `.ci/run` took 1703 s on 8 cores, which a `make trim` run of five jobs shared for its whole length; a clean-clone run on commit ef99989 gave the same figures in 1038 s with the cores to itself). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows below the locked ones are the project's own. The `model_agreement` row was added after that run: its figure comes from `signoff sim` of the `model` bench at the three corners on commit 0cc98f8, with the same extracted cells. The logic, reset and flow rows have no bench yet and are pending. Of the two stretch rows, the untrimmed code-16 sigma is met (0.297 dB against 0.3 dB, 20 samples at tt) and the bandwidth misses, as the plan expected (441 MHz against 600 MHz).
+The table below holds every row as the clean-clone CI run of 2026-12-26 on commit 7e8fdd7 measured it (`signoff run signoff/hamvari.toml`, whose spec check took 1136 s and whose planted fault 118 s; the whole of `.ci/run`, the main job included, took 1415 s on 8 cores with the cores to itself). Every transistor row reads as in the earlier clean-clone run on commit 18c13f3, which came before the model. The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows below the locked ones are the project's own. The logic, reset and flow rows have no bench yet and are pending. Of the two stretch rows, the untrimmed code-16 sigma is met (0.297 dB against 0.3 dB, 20 samples at tt) and the bandwidth misses, as the plan expected (441 MHz against 600 MHz).
 
 | Row | Worst figure and where | Verdict |
 |---|---|---|
