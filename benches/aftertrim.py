@@ -223,10 +223,10 @@ def gains(name, codes, ts, tc, temp, vdd):
 
 def production_trim():
     """The production trim on the transistors at 27 C and 1.2 V."""
-    runs = iter(["trim_first", "trim_second", "trim_third", "trim_fourth"])
+    count = iter(range(1, 5))
 
     def measure(ts, tc):
-        table = gains(next(runs), [0, 31], ts, tc, TRIM_TEMP, TRIM_VDD)
+        table = gains(f"trim_measure{next(count)}", [0, 31], ts, tc, TRIM_TEMP, TRIM_VDD)
         return table[0], table[31]
 
     final = trim.procedure(measure)

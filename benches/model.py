@@ -51,7 +51,7 @@ def header(title, temp, vdd, includes):
 
 def control(lines):
     return [".control", "set num_threads=1", "option method=gear reltol=1e-4",
-            *aftertrim.PLANT, *lines, ".endc", ".end", ""]
+            *lines, ".endc", ".end", ""]
 
 
 # -----------------------------------------------------------------------------

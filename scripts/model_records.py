@@ -15,7 +15,6 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from hamvari import line, model  # noqa: E402
