@@ -10,6 +10,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
@@ -21,11 +23,18 @@ from hamvari import line, raw, response, thd, trim  # noqa: E402
 
 TRIM_TEMP    = 27
 TRIM_VDD     = 1.2
-IIN_DC       = 40e-6
+IIN_DC       = 40e-6     # nominal; a row's iin parameter replaces it
 ICONST       = 10e-6     # nominal; a row's iconst parameter replaces it
 THD_FREQ     = 10e6
 THD_PERIODS  = 10
+THD_PEAK     = 0.2       # of the input bias; a row's amplitude parameter replaces it
 NOISE_FREQ   = 10e6
+NOISE_SPAN   = (1e3, 3e9)
+SUPPLY_STEP  = 0.06      # V, up at STEP_TIMES[0] and back at STEP_TIMES[1]
+STEP_TIMES   = (1e-6, 6e-6)
+STEP_EDGE    = 100e-9    # slow enough that CL's charge current stays out of the tone
+STEP_TONE    = 20e6
+STEP_BAND_DB = 0.05
 CODES        = list(range(32))
 
 # Planted M1/M2 offset of the code16_offset bench: two sigma of the pair's
@@ -53,6 +62,11 @@ class BenchError(RuntimeError):
 # -----------------------------------------------------------------------------
 # Deck text
 # -----------------------------------------------------------------------------
+
+def iin():
+    """DC current of the TIA; the part is trimmed at its own current."""
+    return float(os.environ.get("SIGNOFF_IIN", IIN_DC))
+
 
 def pin_params(code, ts, tc):
     names = [f"d{i}" for i in range(5)] + [f"ts{i}" for i in range(4)] \
@@ -207,7 +221,7 @@ def gains(name, codes, ts, tc, temp, vdd):
                   f'echo "result gain{code} = $&gain"',
                   op_check(f"op{code}", plot="op1"),
                   "destroy all"]
-    text = deck(name, temp, vdd, f"IIN vtia IN dc {IIN_DC} ac 1", "\n".join(steps),
+    text = deck(name, temp, vdd, f"IIN vtia IN dc {iin():g} ac 1", "\n".join(steps),
                 ts=ts, tc=tc)
     results = run(name, text)
     out = {}
@@ -268,7 +282,7 @@ def bench_vin(codes):
     steps = []
     for code in (0, 16, 31):
         steps += [set_code(code, codes.ts, codes.tc, vdd), "op", op_check(f"op{code}")]
-    results = run("vin", deck("vin", temp, vdd, f"IIN vtia IN dc {IIN_DC}", "\n".join(steps),
+    results = run("vin", deck("vin", temp, vdd, f"IIN vtia IN dc {iin():g}", "\n".join(steps),
                               ts=codes.ts, tc=codes.tc))
     values = []
     for code in (0, 16, 31):
@@ -290,7 +304,7 @@ def bench_ac(codes):
                   "ac dec 40 1e5 1e10",
                   "set filetype=binary",
                   f"write ac{code}.raw vil#branch"]
-    text = deck("ac", temp, vdd, f"IIN vtia IN dc {IIN_DC} ac 1", "\n".join(steps),
+    text = deck("ac", temp, vdd, f"IIN vtia IN dc {iin():g} ac 1", "\n".join(steps),
                 ts=codes.ts, tc=codes.tc)
     results = run("ac", text)
     peaks = []
@@ -314,7 +328,8 @@ def bench_thd(codes):
              f"tran {period / 400:.4g} {stop:.4g} 0 {period / 400:.4g}",
              "set filetype=binary",
              "write thd.raw vil#branch"]
-    source = f"IIN vtia IN dc {IIN_DC} sin({IIN_DC} {0.2 * IIN_DC} {THD_FREQ})"
+    peak = float(os.environ.get("SIGNOFF_AMPLITUDE", THD_PEAK)) * iin()
+    source = f"IIN vtia IN dc {iin():g} sin({iin():g} {peak:g} {THD_FREQ})"
     results = run("thd", deck("thd", temp, vdd, source, "\n".join(steps),
                               ts=codes.ts, tc=codes.tc))
     check_op(results, "op31", "thd")
@@ -330,10 +345,123 @@ def bench_noise(codes):
              "setplot noise1",
              "let inz = mean(inoise_spectrum)",
              'echo "result inoise = $&inz"']
-    results = run("noise", deck("noise", temp, vdd, f"IIN vtia IN dc {IIN_DC} ac 1",
+    results = run("noise", deck("noise", temp, vdd, f"IIN vtia IN dc {iin():g} ac 1",
                                 "\n".join(steps), ts=codes.ts, tc=codes.tc))
     check_op(results, "op31", "noise")
     print(f"input_noise_pa = {need(results, 'inoise', 'noise') * 1e12:.3f}")
+
+
+def read_spectrum(path, least=50):
+    """Rows of frequency and density written by wrdata."""
+    rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
+    try:
+        spectrum = [(float(freq), float(value)) for freq, value in rows]
+    except ValueError:
+        raise BenchError(f"{path}: unreadable row")
+    if len(spectrum) < least:
+        raise BenchError(f"{path}: only {len(spectrum)} points")
+    if any(not (math.isfinite(value) and value > 0) for _, value in spectrum):
+        raise BenchError(f"{path}: a density that is not a positive number")
+    return spectrum
+
+
+def bench_noise_spectrum(codes):
+    """Input-referred noise density of code 31 over frequency, into
+    noise_spectrum.txt."""
+    temp, vdd = corner()
+    steps = [set_code(31, codes.ts, codes.tc, vdd), "op", op_check("op31"),
+             f"noise v(OUT) IIN dec 10 {NOISE_SPAN[0]:g} {NOISE_SPAN[1]:g}",
+             "setplot noise1",
+             "set wr_singlescale",
+             "wrdata noise_spectrum.txt inoise_spectrum"]
+    results = run("noise_spectrum", deck("noise_spectrum", temp, vdd,
+                                         f"IIN vtia IN dc {iin():g} ac 1",
+                                         "\n".join(steps), ts=codes.ts, tc=codes.tc))
+    check_op(results, "op31", "noise_spectrum")
+    spectrum = read_spectrum(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "noise_spectrum.txt")
+    for freq, value in spectrum:
+        if abs(math.log10(freq / NOISE_FREQ)) < 1e-6:
+            print(f"input_noise_pa = {value * 1e12:.3f}")
+    print(f"noise_points = {len(spectrum)}")
+
+
+def tone_amplitudes(time, current, freq, start, stop):
+    """Amplitude of the tone in each whole period between start and stop,
+    by a least-squares fit of a sine, a cosine and an offset, with the
+    period's mid time."""
+    period = 1.0 / freq
+    mids, amplitudes = [], []
+    begin = start
+    while begin + period <= stop + 1e-15:
+        window = (time >= begin) & (time < begin + period)
+        if window.sum() < 20:
+            raise BenchError(f"too few points in the period at {begin:.4g} s")
+        phase = 2 * math.pi * freq * time[window]
+        basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(window.sum())])
+        fit = np.linalg.lstsq(basis, current[window], rcond=None)[0]
+        mids.append(begin + 0.5 * period)
+        amplitudes.append(math.hypot(fit[0], fit[1]))
+        begin += period
+    return np.array(mids), np.array(amplitudes)
+
+
+def settling_after(mids, amplitudes, step, final_from, band_db):
+    """Time after the step of the end of the last period whose tone
+    amplitude lies outside band_db of the settled amplitude, which is the
+    mean of the periods from final_from on."""
+    final = amplitudes[mids >= final_from].mean()
+    error = np.abs(20 * np.log10(amplitudes / final))
+    outside = np.nonzero((mids > step) & (error > band_db))[0]
+    period = mids[1] - mids[0]
+    settle = 0.0 if len(outside) == 0 else mids[outside[-1]] + 0.5 * period - step
+    return settle, final, error[mids > step].max()
+
+
+def bench_supply(codes):
+    """Supply sensitivity of the trimmed code-31 gain, and the settling of
+    the gain after a supply step up and back."""
+    temp, vdd = corner()
+    supplies = (1.08, 1.2, 1.32)
+    gain = {supply: gains(f"supply_{supply:g}", [31], codes.ts, codes.tc, temp, supply)[31]
+            for supply in supplies}
+    for supply in supplies:
+        print(f"gain_code31_{supply:.2f}_db = {gain[supply]:.4f}".replace(".", "v", 1))
+    print(f"supply_sensitivity_db_per_v = {(gain[1.32] - gain[1.08]) / 0.24:.4f}")
+
+    up, down = STEP_TIMES
+    high = vdd + SUPPLY_STEP
+    wave = (f"[ 0 {vdd:g} {up:g} {vdd:g} {up + STEP_EDGE:g} {high:g} "
+            f"{down:g} {high:g} {down + STEP_EDGE:g} {vdd:g} ]")
+    raised = [source for source, level in zip(PIN_SOURCES, pin_params(31, codes.ts, codes.tc).values())
+              if level]
+    period = 1.0 / STEP_TONE
+    stop = down + (down - up)
+    steps = [set_code(31, codes.ts, codes.tc, vdd),
+             *[f"alter @{source}[pwl] = {wave}" for source in ["vdd"] + raised],
+             "op", op_check("op31"),
+             "save vil#branch",
+             f"tran {period / 100:.4g} {stop:.4g} 0 {period / 100:.4g}",
+             "set filetype=binary",
+             "write supply_step.raw vil#branch"]
+    source = f"IIN vtia IN dc {iin():g} sin({iin():g} {0.1 * iin():g} {STEP_TONE:g})"
+    results = run("supply_step", deck("supply_step", temp, vdd, source, "\n".join(steps),
+                                      ts=codes.ts, tc=codes.tc))
+    check_op(results, "op31", "supply_step")
+    plot = raw.read(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "supply_step.raw")[0]
+    time, current = plot.data["time"], plot.data["i(vil)"]
+    mids, amplitudes = tone_amplitudes(time, current, STEP_TONE, 0.5 * up, stop)
+    before = mids < down
+    settle_up, raised_amplitude, peak_up = settling_after(
+        mids[before], amplitudes[before], up, down - 0.2 * (down - up), STEP_BAND_DB)
+    settle_down, base_amplitude, peak_down = settling_after(
+        mids, amplitudes, down, stop - 0.2 * (down - up), STEP_BAND_DB)
+    if max(settle_up, settle_down) > 0.6 * (down - up):
+        raise BenchError("the gain did not settle between the supply steps")
+    print(f"step_gain_change_db = {20 * math.log10(raised_amplitude / base_amplitude):.4f}")
+    print(f"step_up_peak_db = {peak_up:.4f}")
+    print(f"step_down_peak_db = {peak_down:.4f}")
+    print(f"step_up_settle_us = {settle_up * 1e6:.3f}")
+    print(f"step_down_settle_us = {settle_down * 1e6:.3f}")
 
 
 def bench_power(codes):
@@ -342,7 +470,7 @@ def bench_power(codes):
              "tran 1n 2u",
              "meas tran ivdd avg i(VDD) from=1u to=2u",
              'echo "result ivdd = $&ivdd"']
-    results = run("power", deck("power", temp, vdd, f"IIN vtia IN dc {IIN_DC}",
+    results = run("power", deck("power", temp, vdd, f"IIN vtia IN dc {iin():g}",
                                 "\n".join(steps), ts=codes.ts, tc=codes.tc))
     check_op(results, "op31", "power")
     print(f"power_mw = {-need(results, 'ivdd', 'power') * vdd * 1e3:.4f}")
@@ -387,7 +515,9 @@ BENCHES = {
     "ac":      bench_ac,
     "thd":     bench_thd,
     "noise":   bench_noise,
+    "noise_spectrum": bench_noise_spectrum,
     "power":   bench_power,
+    "supply":  bench_supply,
 }
 
 

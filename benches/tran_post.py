@@ -25,6 +25,16 @@ PROBES = {
     "vmid": "v(xtop.vmid)",
 }
 
+# pins driven by the control registers, and the band of the supply in
+# which a pin counts as a logic level
+PINS = {
+    "gain": ["d0", "d1", "d2", "d3", "d4"],
+    "slope": ["ts0", "ts1", "ts2", "ts3"],
+    "centre": ["tc0", "tc1", "tc2", "tc3"],
+}
+LEVEL_BAND = 0.1
+RESET_CODES = {"gain": 16, "slope": 8, "centre": 8}
+
 
 def amplitude(time, current, start):
     stop = start + CODE_WINDOW
@@ -61,6 +71,53 @@ def print_startup(op, plot, ramp, probes):
     print(f"settle_us = {max(times.values()) * 1e6:.3f}")
 
 
+def pin_codes(plot, at, vdd):
+    """Codes that the pins hold at one time, and the pins that sit at
+    neither logic level."""
+    time = plot.data["time"]
+    index = int(np.searchsorted(time, at))
+    if index >= len(time):
+        raise ValueError(f"no time point at {at:.3g} s")
+    codes, unknown = {}, []
+    for word, pins in PINS.items():
+        code = 0
+        for bit, pin in enumerate(pins):
+            level = plot.data[f"v({pin})"][index] / vdd
+            if level > 1.0 - LEVEL_BAND:
+                code |= 1 << bit
+            elif level >= LEVEL_BAND:
+                unknown.append(pin)
+        codes[word] = code
+    return codes, unknown
+
+
+def check_pins(plot, ramp, vdd):
+    """Pin codes at the end of the ramp, after the trim load and in each
+    code window; a pin at an unknown level or a wrong code fails."""
+    tsig = ramp + STARTUP_WINDOW
+    expected = [
+        ("ramp_end", ramp, RESET_CODES),
+        ("trim_loaded", tsig - CODE_WINDOW, RESET_CODES),
+        ("code_0", tsig + 0.5 * CODE_WINDOW, dict(RESET_CODES, gain=0)),
+        ("code_16", tsig + 1.5 * CODE_WINDOW, dict(RESET_CODES, gain=16)),
+        ("code_31", tsig + 2.5 * CODE_WINDOW, dict(RESET_CODES, gain=31)),
+    ]
+    unknown_total, wrong = 0, []
+    for name, at, codes in expected:
+        read, unknown = pin_codes(plot, at, vdd)
+        unknown_total += len(unknown)
+        for word, code in read.items():
+            print(f"{name}_{word} = {code}")
+        if unknown:
+            print(f"tran_post: {name}: pins {' '.join(unknown)} at an unknown level", file=sys.stderr)
+        if read != codes:
+            wrong.append(name)
+    print(f"unknown_pins = {unknown_total}")
+    if unknown_total or wrong:
+        raise ValueError(f"pin codes differ from the loads at {' '.join(wrong) or 'no window'}, "
+                         f"{unknown_total} pin readings at an unknown level")
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     ramp = float(os.environ["SIGNOFF_RAMP_US"]) * 1e-6
@@ -69,6 +126,7 @@ def main():
     time = plot.data["time"]
     iout = plot.data["i(vil)"]
 
+    check_pins(plot, ramp, float(os.environ["SIGNOFF_VDD"]))
     print_startup(op, plot, ramp, PROBES)
     tsig = ramp + STARTUP_WINDOW
 
