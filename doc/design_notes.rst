@@ -535,7 +535,7 @@ scratch run at 27 C).
 6. Planted faults
 =================
 
-Three faults are planted by patches in ``tests/faults/``, each applied by
+Four faults are planted by patches in ``tests/faults/``, each applied by
 ``signoff run`` to a copy of the project.
 
 * ``quad_m1_unit_on_d2``: one unit of M1 in the quad's layout script has
@@ -565,6 +565,21 @@ Three faults are planted by patches in ``tests/faults/``, each applied by
   schematic in every row.  On a patched copy the model bench read 3.14,
   3.07 and 2.94 dB at tt, ss and ff (``signoff sim`` of ``model``, drawn
   cells extracted), with the trim moving TS to 12 and 13 unclamped.
+* ``ctrl_tc_outside_reset``: the centre-trim register tc of
+  ``rtl/hamvari_ctrl.sv`` is moved into a clocked process of its own
+  without rst_n, as if the trim block had been split and the reset left
+  off the new half.  The RTL stays synthesisable and lint-clean.  On a
+  patched copy the reset test read 44 unknown and 136 wrong bits of 741
+  (tc's four bits are unknown from the reset at time zero until the first
+  trim load, and keep their old code through the resets in mid-run), so
+  ``reset_unknown`` fails.  The self-checking bench failed 788 of its 8849
+  checks on the same copy.  Nine other hand-made slips were tried on
+  throwaway copies (a wrap at either end, a step winning over a load, up
+  winning over up and down together, a synchronous reset of d, d
+  resetting to 15, the trims swapped, tc ignoring trim_load and a stuck ts
+  bit).  The self-checking bench caught each of them with 96 to 7567
+  failures, and the reset test caught only the synchronous reset as
+  unknown bits and the wrong reset value as wrong bits.
 
 The macro's start-up row is not the fault's target: with the fault listed
 in ``signoff/hamvari.toml``, ``signoff run --only faults`` also started a
@@ -777,3 +792,73 @@ range does not depend on the M1/M2 offset, so the wide offset of the
 draws does not reach it.  At ff the trim sets TC to 0 in 3.2% of the
 draws, where the 20 instances went no lower than 1, which is the wide
 offset of the draws at work.
+
+8. Control logic and the whole-circuit transient
+================================================
+
+``rtl/hamvari_ctrl.sv`` holds the gain code and both trim codes in 13
+flip-flops with an asynchronous active-low reset to 16, 8 and 8.  The
+``tran`` bench runs it in Icarus through ``d_cosim`` inside the whole
+macro's transient.  Its 100 MHz clock is an XSPICE ``d_osc`` and stays in
+the digital domain.  The register inputs are PWL sources through an
+``adc_bridge``, with edges only at the reset release, the trim load and
+the three gain loads, and the outputs drive the pins through a
+``dac_bridge`` at the corner's supply with 100 ps edges and 1 kOhm.  An
+unknown bit drives half the supply.  ``tran_post.py`` reads the pins at
+the end of the ramp, after the trim load and in each code window, and
+fails the run when a pin sits at neither level or the codes differ from
+the loads.  Four failures were met on the way.
+
+* Icarus's engine runs once a process.  With the operating point and the
+  transient in one deck, the transient found ``This VVP simulation has
+  already run and can not be reused`` and the co-simulation had no ports.
+  The operating point and the transient now run as two ngspice processes
+  of one command bench (``benches/tran.py``), from the same circuit file.
+* With any event-driven XSPICE device that schedules events (``d_osc``,
+  or ``d_cosim`` with its bridges) a transient with ``uic`` from all nodes
+  at zero stopped at its initial time point with a time step too small in
+  the isolated well of the reference's replica, while an ``adc_bridge``
+  alone did not stop it.  The transient now starts from its own operating
+  point at zero supply (the supply and TIA sources have a DC value of
+  zero there, ``powered=0``, and the node sets are left out), and the
+  reference operating point is solved at full supply in the other process.
+* XSPICE lowers ``trtol`` from 7 to 1 for the whole circuit.  ``set
+  xtrtol=7`` keeps the analog time-step control of the earlier runs.  The
+  transients took 22,846 to 22,857 time points at the three corners
+  (``signoff sim`` on commit 64c8310, drawn cells extracted) against
+  22,672 to 22,689 in the clean-clone CI run of commit a7e715b, whose
+  pins were static sources that followed the ramp.
+* The start-up figure at ss -40 C with a 1 us ramp went from 3.0 to
+  3.7 us, because the pins now sit at their reset levels at full supply
+  from time zero rather than following the ramp.  The limit is 20 us.
+
+The DC current of the TIA sets M1's operating point, so the macro states
+a window for it, 36 to 42 uA around the 40 uA of the benches, with
+project rows at both ends.  The window's ends were found by ``signoff
+sim`` runs on the working tree that became commit 64c8310 (drawn cells
+extracted).  At 44 uA, one of the 20 mismatch samples of ``vin`` at ss
+1.08 V 105 C (sample 12) put the input at 0.900 V, the TIA's ceiling,
+where 42 uA gives 0.8955 V.  At 36 uA the bandwidth at ss 105 C was
+402.6 MHz against 474.1 MHz at 44 uA and 440.6 MHz at 40 uA.  The gain
+range and law error held at 36 and 44 uA at ss and ff and both
+temperature ends, with and without mismatch and at both ICONST ends
+(lowest range 12.12 dB, largest law error 0.385 dB).
+
+The ``supply`` bench steps the supply of a trimmed part by 60 mV at code
+31 with a 20 MHz tone on and reads the tone's amplitude period by
+period.  With a 1 ns edge, CL's charge current fell into the first period
+after the step and read as a 0.56 dB peak of the gain, so the step now
+has a 100 ns edge, as a regulator would give.
+
+The flow script (``flow/run_flow.py``) runs the stock OpenROAD flow on
+hamvari_ctrl for ihp-sg13g2 with ``CORNERS = slow fast`` and a derate of
+5% early and late on cells and nets.  The clock is 10 ns, input and
+output delays are 3 ns at most and 0 ns at least, and every input is
+driven by ``sg13g2_buf_4``.  The 0 ns minimum input delay against the
+clock tree's own delay is what brings in the hold buffers.  The script
+reads the routing DRC errors, antenna nets, slew, capacitance and fanout
+violations and the violation counts of both timing checks from the
+flow's own metrics, and the worst setup slack at the slow corner and the
+worst hold slack at the fast corner from a report hook
+(``flow/corners.tcl``).  The flow's KLayout DRC is not run, because on the
+bare block it reports only the whole-chip density rules.

@@ -285,19 +285,21 @@ and the buffer simulated from their extraction.
        with 100 ps edges multiplies the tran bench's time points by 5.5,
        so each whole-circuit transient grows from about 5 to 28 minutes.
      - serious
-     - Not built yet.  The clock of the co-simulated registers will stay
-       in the digital domain, or come in short bursts around reset and the
-       three code loads.
-     - the tran bench's run time in the CI record, once hamvari_ctrl runs
-       in it through ``d_cosim`` (listed in ``signoff/pending`` as
-       ``cell-hamvari_ctrl``)
+     - The clock is an XSPICE ``d_osc`` inside the digital domain, and
+       the register inputs are PWL sources with edges only at the reset
+       release, the trim load and the three code loads.  The transients
+       took 22,846 to 22,857 time points against 22,672 to 22,689 before
+       (design notes, section 8).
+     - the tran bench's run time in the CI record (datasheet, section 8)
    * - R16
      - ``dac_bridge`` defaults to 1.0 V high and 0.5 V unknown, so at ff
        1.32 V a bit driver draws 6.3 uA and an unknown output reads as 0,
        and before reset the macro sits at code 0 with TS = TC = 0.
      - moderate
-     - Not built yet.  The bridges will drive the pins at the corner's
-       supply, and reset will be asserted from time zero.
-     - ``startup`` with the logic in the loop, and a check in the tran
-       bench that no pin sits at an unknown level after the ramp (with
-       ``cell-hamvari_ctrl`` in ``signoff/pending``)
+     - The output bridges drive the pins at the corner's supply with
+       100 ps edges through 1 kOhm, an unknown bit drives half the
+       supply, and reset is asserted from time zero.
+     - ``startup`` with the logic in the loop, and the tran bench's check
+       that every pin sits at a logic level and holds the loaded codes at
+       the end of the ramp, after the trim load and in each code window,
+       which fails the run otherwise

@@ -1,0 +1,772 @@
+=================
+Hamvari datasheet
+=================
+
+1. Description
+==============
+
+Hamvari is a current-in, current-out variable-gain amplifier for the AGC
+path of an optical-link receiver, placed between the TIA's current output
+and the slicer.  Its gain is linear in dB: 32 codes span 13 dB in steps of
+0.42 dB, with code 16 at 0 dB, after a two-point production trim at 27 C
+and 1.2 V.  It is a hard macro in IHP SG13G2 with sg13_lv MOS devices for
+a supply of 1.08 to 1.32 V and a junction temperature of -40 to 105 C,
+with a synthesised register block that holds the gain and trim codes.
+
+The gain element is the all-NMOS tunable-gain cascode mirror of H. Faraji
+Baghtash, "A 0.9 V, High-Speed, Low-Power Tunable Gain Current Mirror"
+(Section II).  The mirror pair M1/M2 runs near weak inversion at
+L = 0.13 um.  A differential control voltage VC on the gates of the
+cascodes MC1/MC2 moves the two drains' VDS in opposite directions, and
+drain-induced barrier lowering turns that into a mirror ratio
+exp(2 alpha VC), with no device added to the signal path.  A 5-bit
+current-steering DAC sets VC = (k - 16) Iu R about a midpoint held by a
+unity-gain buffer, and a beta-multiplier reference makes Iu a blend of a
+PTAT current and ICONST, so that the step in dB holds over temperature.
+
+The block diagram below shows the signal path on the first lines and the
+control path below it.
+
+::
+
+                   VDD                                   VDD
+                    |                                     |
+    TIA ---> IN --+-+---------------+            RL (rppd, 1.5 kOhm)
+    (20k||50f)    |                 |                     |
+                  |  RLS || CLS     MC1 (gate VCN)        +----> OUT (slicer, CL 50 fF)
+                  |  level shift    |                     |
+                  +-----> G         D1                    MC2 (gate VCP)
+                          |         |                     |
+                          +------- M1       M2 ----------D2
+                          |                 |
+                          +-----------------+   common-centroid quad
+                                   VSS
+
+    clk, rst_n, gain, steps, trims ---> hamvari_ctrl ---> D[4:0], TS[3:0], TC[3:0]
+    D, TS, TC ---> hamvari_dac_bias, hamvari_dac ---> VCP, VCN about VMID
+    ICONST ---> hamvari_ref ---> VBN, VBC, VREF ---> hamvari_ota (unity gain) ---> VMID
+
+2. Pins
+=======
+
+The analog macro has the pins in the table below.  Digital pins are
+driven rail to rail by hamvari_ctrl (section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Type
+     - Function
+   * - IN
+     - analog in
+     - signal current from the TIA with its DC bias, sits at 0.65 to 0.90 V
+   * - OUT
+     - analog out
+     - output current into the slicer input (RL to VDD, CL to VSS)
+   * - D0 to D4
+     - digital in
+     - gain code k, D4 the most significant bit
+   * - TS0 to TS3
+     - digital in
+     - slope trim, scales the DAC's unit current by 1 + (TS - 8)/40
+   * - TC0 to TC3
+     - digital in
+     - centre trim, adds (TC - 8) steps of a differential current to VC
+   * - ICONST
+     - analog in
+     - constant reference current of 10 uA into the pin
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+   * - VSS
+     - ground
+     - substrate and return
+
+3. Operating conditions
+=======================
+
+Every figure of section 4 holds within the conditions of the table
+below.  The windows of supply, temperature, ICONST and input current have
+rows at both of their ends in the sign-off configuration, and the input
+pin voltage has a row at its ceiling.  The part is trimmed at 27 C and
+1.2 V with its own ICONST and input current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - supply VDD
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - ICONST, from a source of 1 MOhm and 100 fF
+     - 9
+     - 10
+     - 11
+     - uA
+   * - DC input current from the TIA
+     - 36
+     - 40
+     - 42
+     - uA
+   * - TIA source impedance (in parallel)
+     -
+     - 20 kOhm, 50 fF
+     -
+     -
+   * - input pin voltage within which the TIA holds its current
+     - 0.65
+     -
+     - 0.90
+     - V
+   * - load RL (rppd) to VDD, CL (cap_cmim) to VSS
+     -
+     - 1.5 kOhm, 50 fF
+     -
+     -
+   * - digital pin drive, through 1 kOhm with 100 ps edges
+     - 0
+     -
+     - VDD
+     - V
+   * - hamvari_ctrl clock
+     -
+     -
+     - 100
+     - MHz
+
+The input-current window is set by two rows.  Its lower end holds the
+bandwidth at ss and 105 C, where 36 uA gave 402.6 MHz, and its upper end
+keeps the input pin below the TIA's 0.90 V ceiling at ss, 1.08 V and
+105 C over 20 mismatch samples, where 44 uA reached 0.900 V and 42 uA
+0.8955 V (design notes, section 8).
+
+4. Electrical characteristics
+=============================
+
+The figures below come from the clean-clone CI run of commit 64c8310
+(``signoff run signoff/hamvari.toml``), in which the quad, the DAC array
+and the buffer were simulated from their extracted layouts and the
+cascodes, the reference and the DAC's bias chain from their schematics
+with the kit's wire loads.  After-trim rows trim each part at 27 C and
+1.2 V on its own process and mismatch draw first.  Min and max are taken
+over the three corners of the table below and the conditions named in
+each row, and typ is the typical corner at 27 C where a row has it.  A
+row may set its own temperature or supply at a corner's process and
+passives, as the bandwidth does at ss and 105 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+   * - tt_1v20_27c
+     - tt MOS, typical passives
+     - 1.20
+     - 27
+   * - ss_1v08_m40c
+     - ss MOS, wcs passives
+     - 1.08
+     - -40
+   * - ff_1v32_105c
+     - ff MOS, bcs passives
+     - 1.32
+     - 105
+
+The rows of the specification and the whole-circuit rows are listed in
+the table below, each with its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 8 8 8 12 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - gain range, codes 0 to 31
+     - -40, 27 and 105 C at each corner
+     - 12.32
+     - 13.30
+     - 13.54
+     - at least 12
+     - dB
+   * - gain-law error from the best-fit dB line
+     - -40, 27 and 105 C at each corner
+     - 0.099
+     - 0.165
+     - 0.300
+     - at most 0.5
+     - dB
+   * - code-16 gain
+     - 1.08, 1.20 and 1.32 V at -40, 27 and 105 C, each process
+     - -0.215
+     - -0.044
+     - 0.128
+     - -0.3 to 0.3
+     - dB
+   * - bandwidth (-3 dB) at code 31, extracted
+     - -40 and 105 C at each corner
+     - 440.6
+     -
+     - 667.5
+     - at least 400
+     - MHz
+   * - THD at 10 MHz, code 31, peak 20% of the input bias
+     - each corner
+     - -53.3
+     - -53.3
+     - -44.2
+     - at most -40
+     - dBc
+   * - input noise at 10 MHz, code 31, from .noise
+     - each corner
+     - 4.89
+     - 4.99
+     - 5.28
+     - at most 15
+     - pA/rtHz
+   * - power of the macro and its load at code 31
+     - typical corner
+     -
+     - 0.186
+     -
+     - at most 0.4
+     - mW
+   * - untrimmed code-16 sigma (stretch)
+     - 20 mismatch samples, typical corner
+     -
+     - 0.297
+     -
+     - at most 0.3
+     - dB
+   * - bandwidth at code 31, extracted (stretch)
+     - -40 and 105 C at each corner
+     - 440.6
+     -
+     - 667.5
+     - at least 600
+     - MHz
+   * - peaking of the input loop, codes 0 and 31
+     - -40 and 105 C at each corner
+     - 0.124
+     -
+     - 0.500
+     - at most 1
+     - dB
+   * - whole circuit, range of codes 0 to 31 from the pins, untrimmed
+     - 10 us supply ramp, typical corner
+     -
+     - 14.10
+     -
+     - at least 12
+     - dB
+   * - whole circuit, smaller step of codes 0 to 16 and 16 to 31
+     - 10 us supply ramp, each corner
+     - 5.89
+     - 6.72
+     - 6.72
+     - at least 4
+     - dB
+   * - start-up after the supply ramp, every self-biased loop
+     - 1 and 10 us ramps, each corner
+     - 0.03
+     - 2.51
+     - 3.73
+     - at most 20
+     - us
+   * - phase margin of the midpoint buffer loop
+     - -40 and 105 C at each corner
+     - 117.6
+     -
+     - 122.8
+     - at least 60
+     - deg
+   * - model against transistors, largest gain difference
+     - each corner
+     - 0.023
+     - 0.023
+     - 0.040
+     - at most 0.3
+     - dB
+
+The 600 MHz stretch row is missed (440.6 MHz at ss and 105 C), as the
+plan expected.  The input node's capacitance, set by the pair's overlap,
+limits it, and the levers tried on scratch copies gave at most 483 MHz at
+a cost to the gain range or the input window (design notes, section 5).
+The typical start-up figure is the 1 us ramp's.
+
+The same rows under mismatch and at the ends of the operating window are
+listed in the table below.  Mismatch rows use fixed seeds, five samples a
+corner unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 10 10 10 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Max
+     - Limit
+     - Unit
+   * - gain range
+     - mismatch at tt, -40, 27 and 105 C
+     - 12.76
+     - 13.56
+     - at least 12
+     - dB
+   * - gain range
+     - mismatch at ss and ff, -40 and 105 C
+     - 12.10
+     - 14.00
+     - at least 12
+     - dB
+   * - gain range
+     - ICONST 9 and 11 uA, -40 and 105 C, each corner
+     - 12.32
+     - 13.81
+     - at least 12
+     - dB
+   * - gain range
+     - input current 36 and 42 uA, -40 and 105 C, each corner
+     - 12.56
+     - 13.68
+     - at least 12
+     - dB
+   * - gain-law error
+     - mismatch at tt, -40, 27 and 105 C
+     - 0.104
+     - 0.313
+     - at most 0.5
+     - dB
+   * - gain-law error
+     - mismatch at ss and ff, -40 and 105 C
+     - 0.094
+     - 0.322
+     - at most 0.5
+     - dB
+   * - gain-law error
+     - ICONST 9 and 11 uA, -40 and 105 C, each corner
+     - 0.113
+     - 0.322
+     - at most 0.5
+     - dB
+   * - gain-law error
+     - input current 36 and 42 uA, -40 and 105 C, each corner
+     - 0.097
+     - 0.323
+     - at most 0.5
+     - dB
+   * - code-16 gain
+     - mismatch at tt, 1.08 and 1.32 V, -40, 27 and 105 C
+     - -0.133
+     - 0.152
+     - -0.3 to 0.3
+     - dB
+   * - code-16 gain
+     - mismatch at ss and ff, 1.08 and 1.32 V, -40 and 105 C
+     - -0.230
+     - 0.226
+     - -0.3 to 0.3
+     - dB
+   * - code-16 gain
+     - planted two-sigma M1/M2 offset, 1.08 and 1.32 V, -40 and 105 C, each corner
+     - -0.253
+     - 0.024
+     - -0.3 to 0.3
+     - dB
+   * - bandwidth at code 31, extracted
+     - input current 36 and 42 uA, -40 and 105 C, each corner
+     - 402.6
+     - 685.8
+     - at least 400
+     - MHz
+   * - highest input pin voltage, codes 0, 16 and 31
+     - 20 mismatch samples, input current 42 uA, ss, 105 C
+     - 0.854
+     - 0.896
+     - at most 0.90
+     - V
+
+The gain's dependence on the supply is given in the table below from the
+``supply`` bench, which trims the part, reads code 31 at 1.08, 1.20 and
+1.32 V at the corner's temperature, and then steps the supply by 60 mV
+with a 100 ns edge, up and back 5 us later, with a 20 MHz tone of 10% of
+the bias on.  The tone's amplitude is fitted period by period, and the
+settling time runs from the start of the step until the amplitude stays
+within 0.05 dB of its settled value.  The figures come from ``make
+plots`` on commit ae69a41 (``doc/curves.txt``), drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure at code 31
+     - tt_1v20_27c
+     - ss_1v08_m40c
+     - ff_1v32_105c
+   * - supply sensitivity, 1.08 to 1.32 V (dB/V)
+     - 0.91
+     - 1.22
+     - 0.67
+   * - gain change for a 60 mV step (dB)
+     - 0.054
+     - 0.083
+     - 0.037
+   * - largest excursion after the step up (dB)
+     - 0.19
+     - 0.15
+     - 0.22
+   * - largest excursion after the step down (dB)
+     - 0.20
+     - 0.19
+     - 0.21
+   * - settling within 0.05 dB, step up (us)
+     - 1.15
+     - 1.10
+     - 1.15
+   * - settling within 0.05 dB, step down (us)
+     - 1.15
+     - 1.10
+     - 1.15
+
+After a step up at tt the gain follows the supply within the edge, then
+rises by up to 0.17 dB about 0.6 us after the step and decays to its new
+value with a time constant of about 0.5 us.  The slow part was not traced
+to a block.  The largest excursions in the table include the periods
+within the 100 ns edge, where the fit also takes in the output's own
+ramp.  The code-16 rows hold over the whole supply range, and a supply
+that moves by 60 mV within a microsecond moves the gain by up to about
+0.2 dB for about 1 us.
+
+The curves below are drawn by ``make plots`` (``scripts/plots.py``) on
+commit ae69a41, with the quad, the DAC array and the buffer extracted
+and the other cells as schematics, and ``doc/curves.txt`` holds the
+numbers behind each of them.  The first shows the trimmed gain law at the
+three corners with each line's distance from its best fit.
+
+.. image:: gain_law.png
+
+The current gain against frequency at codes 0 and 31 is shown next at
+ss and 1.08 V, the corner of the lowest bandwidth, at both temperature
+ends.
+
+.. image:: ac_response.png
+
+THD at 10 MHz and code 31 rises with the input amplitude as shown below.
+The specification's point is a peak of 20% of the bias, and at ss the
+curve passes -40 dBc between 30% (-40.7 dBc) and 40% (-38.3 dBc).
+
+.. image:: thd_amplitude.png
+
+The input-referred noise density at code 31 comes from .noise, because
+ngspice's devices are silent in a transient.  It is about 4 to
+5 pA/rtHz from 10 to 300 MHz.  It rises below about 3 MHz, to about
+300 pA/rtHz at 1 kHz, and above 500 MHz, where the gain rolls off.
+
+.. image:: noise_spectrum.png
+
+The 20 MHz tone's amplitude through the supply steps of the table above
+is drawn below.
+
+.. image:: supply_step.png
+
+5. Trim procedure and codes
+===========================
+
+The trim runs once per part at 27 C and 1.2 V and measures the gain at
+codes 0 and 31 only.  ``python/hamvari/trim.py`` holds the procedure,
+which serves both the transistors and the behavioural model.
+
+1. Load TS = TC = 8 and measure the gains G0 and G31.
+2. Solve TS for a range of 13.3 dB from the nominal 2.5% a code, rounded
+   up, and load it.  The target sits 0.3 dB above 13 dB, because the
+   trimmed range falls by up to 1 dB from 27 C to -40 C at slow process.
+3. Measure again and correct TS with the part's own range per code.
+4. Solve TC so that code 16 of the line through codes 0 and 31, plus the
+   law's bow of 0.13 dB, sits at 0 dB, load it, measure, and correct TC
+   with the part's own step.
+
+The procedure takes four measurements at most.  A code outside 0 to 15 is
+clamped and reported.  The trim codes that the 20 fixed-seed mismatch
+instances of ``make trim`` took (``doc/trim.txt``, commit d429e13, drawn
+cells extracted) spread from 3 to 11 for TS and from 1 to 11 for TC, and
+none was clamped.  The histograms below come from the behavioural model's
+10,000 trimmed mismatch draws a corner (``make model`` on commit 8f01918,
+``doc/model_records.txt``).
+
+.. image:: trim_histogram.png
+
+6. Control registers
+====================
+
+hamvari_ctrl (``rtl/hamvari_ctrl.sv``) holds the three codes that drive
+the macro's digital pins.  Its ports are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Dir
+     - Function
+   * - clk
+     - in
+     - register clock, 100 MHz at most
+   * - rst_n
+     - in
+     - asynchronous reset, active low: d = 16, ts = 8, tc = 8
+   * - gain[4:0], gain_load
+     - in
+     - d takes gain on a clock edge with gain_load high
+   * - gain_up, gain_down
+     - in
+     - d steps by one code on a clock edge, saturating at 0 and 31
+   * - trim_slope[3:0], trim_centre[3:0], trim_load
+     - in
+     - ts and tc take the trim codes on a clock edge with trim_load high
+   * - d[4:0], ts[3:0], tc[3:0]
+     - out
+     - register outputs to the macro's D, TS and TC pins
+
+A load and a step in the same cycle give the load, because a load is a
+deliberate write that a step of the AGC loop must not disturb.  Up and
+down together hold the code.  Steps saturate rather than wrap, because a
+wrap from 31 to 0 inside the AGC loop would be a 13 dB jump.  The reset
+value is the trim's starting point and puts the macro at 0 dB, so the
+macro sits at code 16 with mid-scale trims from the moment the supply
+rises.
+
+The registers are verified and implemented by three command benches of
+``signoff/hamvari.toml``, whose figures in the CI run of section 4 are
+given in the table below.  The self-checking bench
+(``benches/logic/hamvari_ctrl_tb.sv``) runs the RTL in Icarus beside a
+reference model of the registers with random and directed loads, steps
+at both ends, loads and steps in the same cycle and resets in mid-run.
+The reset test (``benches/logic/hamvari_ctrl_reset_tb.sv``) asserts
+rst_n at time zero and in mid-run with every other input unknown or
+random and counts the output bits that are unknown.  The flow script
+(``flow/run_flow.py``) takes the RTL through the kit's stock OpenROAD
+flow for ihp-sg13g2 with a 10 ns clock, 3 ns input and output budgets and
+a derate of 5% early and late, and times the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) corners of the standard-cell library together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 20 15
+
+   * - Figure
+     - Value
+     - Limit
+     - Unit
+   * - mismatches against the reference model
+     - 0
+     - at most 0
+     -
+   * - comparisons of all 13 outputs
+     - 8849
+     - at least 1000
+     -
+   * - unknown output bits after reset
+     - 0
+     - at most 0
+     -
+   * - output bits examined after reset
+     - 741
+     - at least 13
+     -
+   * - routing DRC, antenna, slew, capacitance, fanout and timing violations
+     - 0
+     - at most 0
+     -
+   * - worst setup slack, slow corner, 5% derate
+     - 4.619
+     - at least 0
+     - ns
+   * - worst hold slack, fast corner, 5% derate
+     - 0.114
+     - at least 0
+     - ns
+   * - derate applied early and late
+     - 5
+     - at least 5
+     - %
+
+The routed block is 102.5 um square (10,512 um^2) with 149 standard
+cells, of which 13 are flip-flops and 67 were added by the flow's timing
+repair, most of them hold buffers against the 0 ns minimum input delay.
+The flow's own power estimate at its default activity is 0.16 mW at a
+free-running 100 MHz clock.  The clock only needs to run for a load or a
+step.
+
+In the whole-circuit transient of section 8 the registers run in Icarus
+through ``d_cosim`` with a 100 MHz clock of the digital domain, drive the
+macro's pins through the output bridges at the corner's supply with
+100 ps edges and 1 kOhm, and hold code 16 with mid-scale trims from time
+zero until their reset is released after the supply ramp.
+
+7. Drawn cells
+==============
+
+The quad, the DAC's unit array with its resistor pair and the buffer are
+drawn by one klayout.db script each under ``layout/`` from the kit's own
+PCells, and every row of the macro simulates their capacitance
+extraction.  The quad is a common-centroid pair of rows, A B B A over
+B A A B, with a dummy unit at each end.  The DAC's 32 units are placed so
+that every bit's units share the array's centre, inside a ring of dummy
+units, and RP and RN are interdigitated with a dummy segment at each end.
+The buffer's input pair and mirror are each drawn as D A B B A D.  The
+table below holds each cell's figures from its own configuration in the
+CI run of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 10 16 14 30
+
+   * - Cell
+     - Size (um)
+     - DRC
+     - LVS
+     - Extracted wiring (fF)
+     - Own row
+   * - hamvari_quad
+     - 26.84 x 7.72
+     - 0 errors
+     - 12 devices, 4 ports
+     - 39.4
+     - gate capacitance 179.2 to 180.5 fF (at most 200)
+   * - hamvari_dac
+     - 99.55 x 86.43
+     - 0 errors
+     - 147 devices, 16 ports
+     - 929.9
+     - mid-scale INL -0.132 to -0.005 LSB (within 0.5)
+   * - hamvari_ota
+     - 37.08 x 49.03
+     - 0 errors
+     - 22 devices, 6 ports
+     - 88.1
+     - offset -1.87 to 2.71 mV (within 30)
+
+hamvari_cascode stays a schematic, because Magic cannot extract the
+kit's isolbox, and the reference and the DAC's bias chain stay schematics
+with the kit's wire loads.  The reference has a configuration of its own
+with one row, its start-up alone within 5 us (1.56 us at ss and -40 C
+with a 1 us ramp in the same CI run).  Two of the kit's rules are also
+measured by the layout scripts.  The largest distance from N+ outside a
+well to a substrate tie is 3.0 um in the quad and 12.0 um in the buffer,
+against 20 um (LU.b), and the DAC has no N+ outside a well.  The smallest
+space beside a wide Metal1 line is 0.570, 0.655 and 0.770 um against
+0.22 um, and no cell has a wide line on Metal2 to Metal5 or TopMetal2.
+
+.. image:: layout_hamvari_quad.png
+
+.. image:: layout_hamvari_dac.png
+
+.. image:: layout_hamvari_ota.png
+
+8. Verification state
+=====================
+
+``.ci/run`` draws the cells, runs the main job (``make``) and then ``make
+check``, which runs the pytest suite and ``signoff run`` on each
+configuration in ``signoff/``.  The verdicts of the clean-clone CI run of
+commit 64c8310 are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 48 20
+
+   * - Configuration
+     - Kind
+     - Checks
+     - Verdict
+   * - hamvari
+     - models
+     - 34 rows on the whole macro, its blocks, the model, the logic and the flow, the lock, 2 planted faults
+     - SIGNOFF PASS
+   * - hamvari_quad
+     - analog
+     - DRC, LVS, extraction, gate capacitance, 1 planted fault
+     - SIGNOFF PASS
+   * - hamvari_dac
+     - analog
+     - DRC, LVS, extraction, mid-scale INL
+     - SIGNOFF PASS
+   * - hamvari_ota
+     - analog
+     - DRC, LVS, extraction, offset
+     - SIGNOFF PASS
+   * - hamvari_ref
+     - models
+     - start-up of the reference alone, 1 planted fault
+     - SIGNOFF PASS
+
+Four deliberate test bugs are kept as patches in ``tests/faults/``, and
+``signoff run`` applies each to a copy of the project and requires the
+named check to fail there.  Each was caught in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 47 25
+
+   * - Patch
+     - Slip
+     - Check that fails
+   * - quad_m1_unit_on_d2
+     - one M1 unit of the quad's layout script drains into D2
+     - LVS of hamvari_quad
+   * - ref_no_core_kick
+     - the reference's start-up device has its gate on NGATE
+     - ref_startup of hamvari_ref
+   * - dac_d1_drivers_crossed
+     - the drivers of gain bit D1 are crossed in the DAC's bias chain
+     - model_agreement
+   * - ctrl_tc_outside_reset
+     - tc of hamvari_ctrl is left out of the reset
+     - reset_unknown
+
+``signoff/pending`` holds one item, ``headroom-tc-ends``.  ``make
+headroom`` finds MC1 7.5 mV below its saturation voltage at code 0 at ff
+and 105 C (41.5 mV below with TC = 0), and the DAC unit of bit 0 3.5 mV
+below at ss and 105 C with code 31 and TC = 15.  Three recorded attempts
+(design notes, section 5) found no room for both within VIN's 0.90 V
+ceiling at ss and the bandwidth's cascode width, and no row fails there.
+The 600 MHz stretch row is missed, as section 4 says.
+
+Some checks are not run, and they are listed here with their reasons.
+
+* The drawn cells' DRC runs without the antenna and density rules, and
+  their own rows simulate no mismatch.  The macro's rows carry the
+  mismatch.
+* hamvari_cascode is simulated as a schematic with wire loads, because
+  Magic cannot extract the kit's isolbox.
+* The OpenROAD flow's KLayout DRC is not run on hamvari_ctrl, because on
+  the bare block it reports only the whole-chip density rules, and the
+  flow's ``make lvs`` fails as installed.  The routed block's violations
+  are read from the flow's own routing and timing reports.
+* Records too long for CI are make targets whose results are kept in
+  ``doc/``: ``make trim`` and ``make crossings`` (commit d429e13, no
+  instance or crossing missed a limit), ``make model`` (commit 8f01918,
+  block runs of 7f8f935), ``make headroom`` and ``make plots`` (commit
+  ae69a41).
