@@ -613,13 +613,15 @@ fast (1.32 V, -40 C) corners of the standard-cell library together.
      - %
 
 The routed block is 102.5 um square (10,512 um^2) with 149 standard
-cells, of which 13 are flip-flops and 67 were added by the flow's timing
-repair, most of them hold buffers against the 0 ns minimum input delay.
+cells, of which 13 are flip-flops and 67 are buffers of the flow's
+repair.  Among them are a buffer on each input and output port and 28
+hold buffers, which the 0 ns minimum input delay against the clock
+tree's own delay brings in.
 The flow's own power estimate at its default activity is 0.16 mW at a
 free-running 100 MHz clock.  The clock only needs to run for a load or a
 step.
 
-In the whole-circuit transient of section 8 the registers run in Icarus
+In the whole-circuit transient of section 4 the registers run in Icarus
 through ``d_cosim`` with a 100 MHz clock of the digital domain, drive the
 macro's pins through the output bridges at the corner's supply with
 100 ps edges and 1 kOhm, and hold code 16 with mid-scale trims from time
@@ -691,7 +693,9 @@ space beside a wide Metal1 line is 0.570, 0.655 and 0.770 um against
 ``.ci/run`` draws the cells, runs the main job (``make``) and then ``make
 check``, which runs the pytest suite and ``signoff run`` on each
 configuration in ``signoff/``.  The verdicts of the clean-clone CI run of
-commit 64c8310 are listed in the table below.
+commit 64c8310 are listed in the table below, and the clean-clone CI run
+of commit 60fe5d6 gave the same verdicts and the same figure for every
+row.
 
 .. list-table::
    :header-rows: 1
@@ -721,6 +725,33 @@ commit 64c8310 are listed in the table below.
      - models
      - start-up of the reference alone, 1 planted fault
      - SIGNOFF PASS
+
+The second of those runs had the machine's 8 cores to itself and took
+1590 s for the whole of ``.ci/run``, against the 30 minutes that CI aims
+at.  Its spec check took 1283 s and its planted faults 141 s.  The
+whole-circuit ``tran`` bench, with the registers in Icarus through
+``d_cosim``, took the times in the table below, each in one ngspice
+thread beside the other runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Supply ramp
+     - tt_1v20_27c (s)
+     - ss_1v08_m40c (s)
+     - ff_1v32_105c (s)
+   * - 1 us
+     - 326
+     - 332
+     - 316
+   * - 10 us
+     - 323
+     - 324
+     - 322
+
+The same bench took 289 to 298 s a run, with static pin sources in place
+of the registers, in the clean-clone CI run of commit a7e715b.
 
 Four deliberate test bugs are kept as patches in ``tests/faults/``, and
 ``signoff run`` applies each to a copy of the project and requires the
