@@ -3,6 +3,7 @@
 # aftertrim.py   Trimmed benches of the Hamvari macro
 # =============================================================================
 
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -166,6 +167,22 @@ def plant_offset(volts):
 # Running ngspice
 # -----------------------------------------------------------------------------
 
+def results_of(name, rows):
+    """The "result KEY = VALUE" lines of a log; an error line fails."""
+    for row in rows:
+        if ERROR_LINE.search(row):
+            raise BenchError(f"{name}: {row.strip()}")
+    results = {}
+    for row in rows:
+        if row.startswith("result "):
+            key, _, value = row[len("result "):].partition(" = ")
+            try:
+                results[key.strip()] = float(value)
+            except ValueError:
+                raise BenchError(f"{name}: unreadable result line '{row}'")
+    return results
+
+
 def run(name, text):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     path = folder / f"{name}.sp"
@@ -176,18 +193,60 @@ def run(name, text):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {done.returncode}")
-    for row in log.splitlines():
-        if ERROR_LINE.search(row):
-            raise BenchError(f"{name}: {row.strip()}")
-    results = {}
-    for row in log.splitlines():
-        if row.startswith("result "):
-            key, _, value = row[len("result "):].partition(" = ")
-            try:
-                results[key.strip()] = float(value)
-            except ValueError:
-                raise BenchError(f"{name}: unreadable result line '{row}'")
-    return results
+    return results_of(name, log.splitlines())
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps its circuit between
+    analyses.  Loading the kit's models takes about 2.5 s of a trim
+    measurement's 4 s, and every operating point starts afresh, so a
+    measurement reads the same as in a process of its own."""
+
+    MARK = "session-ready"
+
+    def __init__(self, name, text, command="ngspice"):
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        (folder / f"{name}.sp").write_text(text)
+        self.name = name
+        self.log = open(folder / f"{name}.log", "w")
+        self.process = subprocess.Popen([command, "-p", f"{name}.sp"], cwd=folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.send(name, "")
+
+    def send(self, name, control):
+        """Output of the control lines, up to a marker echoed after them."""
+        self.log.write(f"* {name}\n")
+        self.process.stdin.write(f"{control}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        rows = []
+        while True:
+            row = self.process.stdout.readline()
+            if not row:
+                self.log.writelines(rows)
+                raise BenchError(f"{name}: ngspice ended in the session {self.name}")
+            if row.strip() == self.MARK:
+                break
+            rows.append(row)
+        self.log.writelines(rows)
+        self.log.flush()
+        return results_of(name, rows)
+
+    def run(self, name, control):
+        return self.send(name, control)
+
+    def abandon(self):
+        self.process.kill()
+        self.process.wait()
+        self.log.close()
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.log.write(self.process.stdout.read())
+        self.log.close()
+        if self.process.wait() != 0:
+            raise BenchError(f"{self.name}: ngspice exited with {self.process.returncode}")
 
 
 def need(results, key, name):
@@ -209,10 +268,12 @@ def check_op(results, tag, name):
 # Gain at 1 MHz
 # -----------------------------------------------------------------------------
 
-def gains(name, codes, ts, tc, temp, vdd):
-    """Gain at each code.  The AC analysis solves its own operating point;
-    keepopinfo keeps it as the plot op1, so the DC check reads it there
-    rather than from a second solution of the same point."""
+def gains(name, codes, ts, tc, temp, vdd, session=None):
+    """Gain at each code, in a process of its own or in a session whose
+    circuit is at the same temperature and supply.  The AC analysis solves
+    its own operating point; keepopinfo keeps it as the plot op1, so the
+    DC check reads it there rather than from a second solution of the
+    same point."""
     steps = ["option keepopinfo"]
     for code in codes:
         steps += [set_code(code, ts, tc, vdd),
@@ -221,9 +282,11 @@ def gains(name, codes, ts, tc, temp, vdd):
                   f'echo "result gain{code} = $&gain"',
                   op_check(f"op{code}", plot="op1"),
                   "destroy all"]
-    text = deck(name, temp, vdd, f"IIN vtia IN dc {iin():g} ac 1", "\n".join(steps),
-                ts=ts, tc=tc)
-    results = run(name, text)
+    if session:
+        results = session.run(name, "\n".join(steps))
+    else:
+        results = run(name, deck(name, temp, vdd, f"IIN vtia IN dc {iin():g} ac 1",
+                                 "\n".join(steps), ts=ts, tc=tc))
     out = {}
     for code in codes:
         check_op(results, f"op{code}", name)
@@ -238,12 +301,20 @@ def gains(name, codes, ts, tc, temp, vdd):
 def production_trim():
     """The production trim on the transistors at 27 C and 1.2 V."""
     count = iter(range(1, 5))
+    session = Session("trim", deck("trim", TRIM_TEMP, TRIM_VDD,
+                                   f"IIN vtia IN dc {iin():g} ac 1", ""))
 
     def measure(ts, tc):
-        table = gains(f"trim_measure{next(count)}", [0, 31], ts, tc, TRIM_TEMP, TRIM_VDD)
+        table = gains(f"trim_measure{next(count)}", [0, 31], ts, tc, TRIM_TEMP, TRIM_VDD,
+                      session=session)
         return table[0], table[31]
 
-    final = trim.procedure(measure)
+    try:
+        final = trim.procedure(measure)
+    except BaseException:
+        session.abandon()
+        raise
+    session.close()
     print(f"trim_ts = {final.ts}")
     print(f"trim_tc = {final.tc}")
     print(f"trim_ts_clamped = {int(final.ts_clamped)}")
@@ -483,8 +554,13 @@ def bench_gaintable(codes):
     """Trimmed gain of every code at three temperatures and the corner's
     supply, written as a table into gaintable.txt for the user."""
     vdd = corner()[1]
-    tables = {temp: gains(f"gaintable_{temp}", CODES, codes.ts, codes.tc, temp, vdd)
-              for temp in TABLE_TEMPS}
+    # The main job runs alone, so the three tables run side by side, each
+    # in a single-threaded ngspice process of its own.
+    with concurrent.futures.ThreadPoolExecutor(len(TABLE_TEMPS)) as pool:
+        jobs = {temp: pool.submit(gains, f"gaintable_{temp}", CODES, codes.ts, codes.tc,
+                                  temp, vdd)
+                for temp in TABLE_TEMPS}
+        tables = {temp: job.result() for temp, job in jobs.items()}
     rows = [f"Trimmed current gain in dB at 1 MHz, {os.environ.get('SIGNOFF_PROCESS', '')} "
             f"process, {vdd:g} V, trimmed at {TRIM_TEMP} C and {TRIM_VDD:g} V",
             f"TS = {codes.ts}, TC = {codes.tc}"

@@ -862,3 +862,18 @@ flow's own metrics, and the worst setup slack at the slow corner and the
 worst hold slack at the fast corner from a report hook
 (``flow/corners.tcl``).  The flow's KLayout DRC is not run, because on the
 bare block it reports only the whole-chip density rules.
+
+The clean-clone CI run of commit 55baf18 took 1880 s, over the 30
+minutes that CI aims at, where the run of commit 60fe5d6 had taken
+1590 s.  Every bench took 15 to 37% more CPU time in the later run on
+the same machine, so the shared host was slower, and the spec check is
+CPU-bound on 8 cores.  The margin was won back without changing a
+figure.  About 2.5 s of a trim measurement's 4 s went into loading the
+kit's models, and every after-trim run made three or four of them, so
+the trim now keeps one ngspice process in pipe mode for all its
+measurements (``Session`` in ``benches/aftertrim.py``).  ngspice solves
+every operating point afresh, so a code-0 point after a code-31 point
+read the same to all ten printed digits as in a process of its own.
+``signoff sim`` of ``code16_offset`` at ss, ``gainlaw`` at ss and -40 C
+and ``model`` at tt, and the main job's table, read the same figures as
+the run of 60fe5d6.  The main job's three tables also run side by side.
