@@ -751,7 +751,11 @@ thread beside the other runs.
      - 322
 
 The same bench took 289 to 298 s a run, with static pin sources in place
-of the registers, in the clean-clone CI run of commit a7e715b.
+of the registers, in the clean-clone CI run of commit a7e715b.  The trim's
+measurements were then moved into one ngspice process, and the
+clean-clone CI run of commit 06e1c34 took 1619 s with the same figures,
+in a period when every bench of the machine ran slower (430 to 480 s for
+each ``tran`` run).
 
 Four deliberate test bugs are kept as patches in ``tests/faults/``, and
 ``signoff run`` applies each to a copy of the project and requires the

@@ -876,4 +876,8 @@ every operating point afresh, so a code-0 point after a code-31 point
 read the same to all ten printed digits as in a process of its own.
 ``signoff sim`` of ``code16_offset`` at ss, ``gainlaw`` at ss and -40 C
 and ``model`` at tt, and the main job's table, read the same figures as
-the run of 60fe5d6.  The main job's three tables also run side by side.
+the run of 60fe5d6.  The main job's three tables also run side by side.  The clean-clone CI run of
+commit 06e1c34 then took 1619 s for the whole of ``.ci/run`` with the
+same figure for every row, although its benches again ran slower than
+in the run of 60fe5d6 (430 to 480 s for each ``tran`` run against 316 to
+332 s).

@@ -42,7 +42,7 @@ The behavioural model, `python/hamvari/model.py`, joins the DAC's binary law to 
 
 ## 2 Results
 
-The table below holds every row as the clean-clone CI run of commit 64c8310 measured it (`signoff run signoff/hamvari.toml`). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows from `gain_range_mismatch_corners` on are the project's own. Every row is met, and `signoff run` ends with SIGNOFF PASS on each configuration. `signoff/pending` holds one item of the project's own, the two saturation margins at the ends of the trim codes that `make headroom` shows, where no row fails (datasheet, section 8). Of the two stretch rows, the untrimmed code-16 sigma is met (0.297 dB against 0.3 dB, 20 samples at tt) and the bandwidth misses, as the plan expected (441 MHz against 600 MHz). The clean-clone CI run of commit 60fe5d6 gave the same figure for every row. There `.ci/run` took 1590 s on 8 cores with the cores to itself, of which the spec check took 1283 s and the planted faults 141 s, and each run of the whole-circuit `tran` bench with the registers in the loop took 316 to 332 s.
+The table below holds every row as the clean-clone CI run of commit 64c8310 measured it (`signoff run signoff/hamvari.toml`). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows from `gain_range_mismatch_corners` on are the project's own. Every row is met, and `signoff run` ends with SIGNOFF PASS on each configuration. `signoff/pending` holds one item of the project's own, the two saturation margins at the ends of the trim codes that `make headroom` shows, where no row fails (datasheet, section 8). Of the two stretch rows, the untrimmed code-16 sigma is met (0.297 dB against 0.3 dB, 20 samples at tt) and the bandwidth misses, as the plan expected (441 MHz against 600 MHz). The clean-clone CI run of commit 60fe5d6 gave the same figure for every row. There `.ci/run` took 1590 s on 8 cores with the cores to itself, of which the spec check took 1283 s and the planted faults 141 s, and each run of the whole-circuit `tran` bench with the registers in the loop took 316 to 332 s. After the trim's measurements moved into one ngspice process, the clean-clone CI run of commit 06e1c34 took 1619 s on a slower period of the same machine, with the same figures.
 
 | Row | Worst figure and where | Verdict |
 |---|---|---|
