@@ -81,9 +81,10 @@ def pin_params(code, ts, tc):
 PLANT = []
 
 
-def deck(title, temp, vdd, body, control, code=16, ts=8, tc=8):
-    params = " ".join(f"{k}={v}" for k, v in pin_params(code, ts, tc).items())
-    return "\n".join([
+def macro(title, temp, vdd):
+    """Title, models, netlists and conditions that every deck of the macro
+    starts with."""
+    return [
         f"Hamvari {title}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -91,6 +92,13 @@ def deck(title, temp, vdd, body, control, code=16, ts=8, tc=8):
         f".temp {temp}",
         f".param vdd={vdd}",
         f".param iconst={float(os.environ.get('SIGNOFF_ICONST', ICONST)):g}",
+    ]
+
+
+def deck(title, temp, vdd, body, control, code=16, ts=8, tc=8):
+    params = " ".join(f"{k}={v}" for k, v in pin_params(code, ts, tc).items())
+    return "\n".join([
+        *macro(title, temp, vdd),
         f".param {params}",
         f".include {ROOT / 'benches' / 'source_load.inc'}",
         f".include {ROOT / 'benches' / 'fixture.inc'}",
@@ -212,9 +220,9 @@ class Session:
         self.process = subprocess.Popen([command, "-p", f"{name}.sp"], cwd=folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.send(name, "")
+        self.run(name, "")
 
-    def send(self, name, control):
+    def run(self, name, control):
         """Output of the control lines, up to a marker echoed after them."""
         self.log.write(f"* {name}\n")
         self.process.stdin.write(f"{control}\necho {self.MARK}\n")
@@ -231,9 +239,6 @@ class Session:
         self.log.writelines(rows)
         self.log.flush()
         return results_of(name, rows)
-
-    def run(self, name, control):
-        return self.send(name, control)
 
     def abandon(self):
         self.process.kill()
@@ -422,18 +427,22 @@ def bench_noise(codes):
     print(f"input_noise_pa = {need(results, 'inoise', 'noise') * 1e12:.3f}")
 
 
-def read_spectrum(path, least=50):
+def parse_spectrum(text, source, least=50):
     """Rows of frequency and density written by wrdata."""
-    rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
+    rows = [row.split() for row in text.splitlines() if row.strip()]
     try:
         spectrum = [(float(freq), float(value)) for freq, value in rows]
     except ValueError:
-        raise BenchError(f"{path}: unreadable row")
+        raise BenchError(f"{source}: unreadable row")
     if len(spectrum) < least:
-        raise BenchError(f"{path}: only {len(spectrum)} points")
+        raise BenchError(f"{source}: only {len(spectrum)} points")
     if any(not (math.isfinite(value) and value > 0) for _, value in spectrum):
-        raise BenchError(f"{path}: a density that is not a positive number")
+        raise BenchError(f"{source}: a density that is not a positive number")
     return spectrum
+
+
+def read_spectrum(path, least=50):
+    return parse_spectrum(path.read_text(), path, least)
 
 
 def bench_noise_spectrum(codes):
@@ -496,8 +505,10 @@ def bench_supply(codes):
     gain = {supply: gains(f"supply_{supply:g}", [31], codes.ts, codes.tc, temp, supply)[31]
             for supply in supplies}
     for supply in supplies:
-        print(f"gain_code31_{supply:.2f}_db = {gain[supply]:.4f}".replace(".", "v", 1))
-    print(f"supply_sensitivity_db_per_v = {(gain[1.32] - gain[1.08]) / 0.24:.4f}")
+        label = f"{supply:.2f}".replace(".", "v")
+        print(f"gain_code31_{label}_db = {gain[supply]:.4f}")
+    span = supplies[-1] - supplies[0]
+    print(f"supply_sensitivity_db_per_v = {(gain[supplies[-1]] - gain[supplies[0]]) / span:.4f}")
 
     up, down = STEP_TIMES
     high = vdd + SUPPLY_STEP

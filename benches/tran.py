@@ -46,13 +46,7 @@ write tran.raw {' '.join(PROBES)} vil#branch {' '.join(PINS)}"""
 def deck(title, control, powered):
     env = os.environ
     return "\n".join([
-        f"Hamvari {title}",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'cells' / 'hamvari_top.spice'}",
-        f".temp {env['SIGNOFF_TEMP']}",
-        f".param vdd={env['SIGNOFF_VDD']}",
-        f".param iconst={float(env.get('SIGNOFF_ICONST', aftertrim.ICONST)):g}",
+        *aftertrim.macro(title, env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"]),
         f".param ramp_us={env['SIGNOFF_RAMP_US']}",
         f".param powered={int(powered)}",
         f".include {ROOT / 'benches' / 'source_load.inc'}",

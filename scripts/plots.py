@@ -154,26 +154,15 @@ def figures(path, names):
 
 
 def parse_spectrum(text, source):
-    """Frequency (Hz) and density (A/rtHz) columns of noise_spectrum.txt."""
-    rows = []
-    for number, row in enumerate(text.splitlines(), 1):
-        if not row.strip():
-            continue
-        fields = row.split()
-        try:
-            if len(fields) != 2:
-                raise ValueError
-            freq, density = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise PlotError(f"{source}: line {number} is not a frequency and a density: {row!r}") from None
-        if not (math.isfinite(freq) and math.isfinite(density) and freq > 0 and density > 0):
-            raise PlotError(f"{source}: line {number} holds a value out of range: {row!r}")
-        rows.append((freq, density))
-    if len(rows) < 2:
-        raise PlotError(f"{source}: {len(rows)} points")
+    """Frequency (Hz) and density (A/rtHz) columns of noise_spectrum.txt,
+    read as the noise_spectrum bench reads them, with rising frequencies."""
+    try:
+        rows = aftertrim.parse_spectrum(text, source, least=2)
+    except aftertrim.BenchError as failure:
+        raise PlotError(str(failure)) from None
     spectrum = np.array(rows)
-    if not (np.diff(spectrum[:, 0]) > 0).all():
-        raise PlotError(f"{source}: frequencies do not rise")
+    if not (spectrum[0, 0] > 0 and (np.diff(spectrum[:, 0]) > 0).all()):
+        raise PlotError(f"{source}: frequencies are not positive and rising")
     return spectrum[:, 0], spectrum[:, 1]
 
 
