@@ -22,7 +22,7 @@ PYTHON_EXE     ?= python3
 KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all gaintable check test signoff layout layout-png core headroom trim crossings model plots clean
+.PHONY: all gaintable check test kit-lvs signoff layout layout-png core headroom trim crossings model bandwidth plots clean
 
 all: gaintable
 
@@ -36,7 +36,7 @@ gaintable: $(VENV)/ready $(GDS)
 	signoff sim $(CONFIG) gaintable --corner $(TT) --out build/gaintable
 	@cat build/gaintable/spec/gaintable/$(TT)/gaintable.txt
 
-check: test signoff
+check: test kit-lvs signoff
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -49,6 +49,11 @@ signoff: $(VENV)/ready $(GDS)
 
 # drawn cells
 layout: $(GDS)
+
+# the kit's own LVS of the cascode cell, which extracts the isolated wells
+# that signoff's extraction leaves out
+kit-lvs: $(VENV)/ready build/gds/hamvari_cascode.gds
+	$(PYTHON) scripts/kit_lvs.py
 
 build/gds/%.gds: layout/%.py layout/figures.py layout/kit.py
 	klayout -zz -r $<
@@ -75,6 +80,11 @@ trim: $(VENV)/ready $(GDS)
 # short benches at the process and passive crossings, into doc/crossings.txt
 crossings: $(VENV)/ready $(GDS)
 	$(PYTHON) scripts/crossings.py
+
+# -3 dB frequency at five codes, every corner, three temperatures and three
+# input currents, into doc/bandwidth.txt
+bandwidth: $(VENV)/ready $(GDS)
+	$(PYTHON) scripts/bandwidth.py
 
 # records of the behavioural model, into doc/model_records.txt
 model: $(VENV)/ready $(GDS)

@@ -128,42 +128,61 @@ def set_code(code, ts, tc, vdd):
 
 
 def op_check(tag, plot=None):
-    """DC state of the operating point just computed; IN must be saved.
-    After an AC analysis the node voltages are phasors, so the input's DC
-    level is read from the kept operating-point plot; a device's [ids] is
-    its DC state either way."""
-    vin = f"{plot}.v(IN)" if plot else "v(IN)"
+    """DC state of the operating point just computed; IN and VIL's branch
+    must be saved.  After an AC analysis the node voltages and branch
+    currents are phasors, so the DC levels are read from the kept
+    operating-point plot.  The output current is the load's own, which no
+    extraction renames."""
+    prefix = f"{plot}." if plot else ""
     return "\n".join([
-        "let iout_dc = @n.xtop.xcasc.xmc2.nsg13_lv_nmos[ids]",
-        f"let vin_dc = {vin}",
+        f"let iout_dc = {prefix}vil#branch",
+        f"let vin_dc = {prefix}v(IN)",
         f'echo "result {tag}_iout = $&iout_dc"',
         f'echo "result {tag}_vin = $&vin_dc"',
     ])
 
 
-def m2_units(netlist):
-    """Instance names of M2's units in the quad of the netlist under test,
-    the schematic or the extraction: MOS devices with D2 on a diffusion.
-    Extraction names either diffusion of a finger its drain, so D2 may sit
-    in the source place."""
+def fingers(netlist, cell, net, gate):
+    """Instance names of the MOS fingers in one subcircuit of the netlist
+    under test, the schematic or the extraction, that have net on a
+    diffusion and gate on their gate.  Extraction renames and splits the
+    devices and names either diffusion of a finger its drain, so a finger
+    is found by its terminals, with net in either place."""
     names, inside = [], False
     for row in pathlib.Path(netlist).read_text().splitlines():
         words = row.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "hamvari_quad"
+            inside = len(words) > 1 and words[1].lower() == cell
             continue
         if words[0].lower() == ".ends":
             inside = False
             continue
         if inside and words[0][0] in "xX" and len(words) > 5 \
-                and "d2" in (words[1].lower(), words[3].lower()) \
-                and words[5].lower() == "sg13_lv_nmos":
+                and net in (words[1].lower(), words[3].lower()) \
+                and words[2].lower() == gate \
+                and words[5].lower() in ("sg13_lv_nmos", "sg13_lv_pmos"):
             names.append(words[0].lower())
     if not names:
-        raise BenchError("no unit of M2 found in the quad of the netlist")
+        raise BenchError(f"no finger with {net} on a diffusion and {gate} on its gate "
+                         f"in {cell} of the netlist")
     return names
+
+
+def m2_units(netlist):
+    """M2's fingers in the quad."""
+    return fingers(netlist, "hamvari_quad", "d2", "g")
+
+
+CASCODE_PATH = "xtop.xcasc"
+
+
+def sink_current(netlist):
+    """Expression of the level-shift sink's current, the sum over its
+    fingers in the cascode cell (drain on G, gate on VBN)."""
+    return " + ".join(f"@n.{CASCODE_PATH}.{name}.nsg13_lv_nmos[ids]"
+                      for name in fingers(netlist, "hamvari_cascode", "g", "vbn"))
 
 
 def plant_offset(volts):
@@ -369,29 +388,40 @@ def bench_vin(codes):
     print(f"vin_min_v = {min(values):.4f}")
 
 
+AC_CODES = (0, 8, 16, 24, 31)
+
+
 def bench_ac(codes):
+    """-3 dB frequency and peaking at five codes over the range, and the
+    lowest and highest of them.  Each AC analysis keeps its own operating
+    point for the DC check."""
     temp, vdd = corner()
-    steps = []
-    for code in (31, 0):
+    steps = ["option keepopinfo", "save vil#branch in"]
+    for code in AC_CODES:
         steps += [set_code(code, codes.ts, codes.tc, vdd),
-                  "save vil#branch in",
-                  "op",
-                  op_check(f"op{code}"),
-                  "ac dec 40 1e5 1e10",
+                  "ac dec 40 1e6 3e9",
+                  op_check(f"op{code}", plot="op1"),
                   "set filetype=binary",
-                  f"write ac{code}.raw vil#branch"]
+                  f"write ac{code}.raw vil#branch",
+                  "destroy all"]
     text = deck("ac", temp, vdd, f"IIN vtia IN dc {iin():g} ac 1", "\n".join(steps),
                 ts=codes.ts, tc=codes.tc)
     results = run("ac", text)
-    peaks = []
-    for code in (31, 0):
+    curves = {}
+    for code in AC_CODES:
         check_op(results, f"op{code}", "ac")
         plot = raw.read(pathlib.Path(os.environ["SIGNOFF_DIR"]) / f"ac{code}.raw")[0]
-        freq, h = plot.data["frequency"], plot.data["i(vil)"]
-        if code == 31:
-            print(f"bandwidth_mhz = {response.bandwidth(freq, h) / 1e6:.2f}")
-        peaks.append(response.peaking(freq, h))
-        print(f"peaking_code{code}_db = {peaks[-1]:.3f}")
+        curves[code] = (plot.data["frequency"], plot.data["i(vil)"])
+    for code in AC_CODES:
+        print(f"bandwidth_code{code:02d}_mhz = {response.bandwidth(*curves[code]) / 1e6:.2f}")
+    print(f"bandwidth_mhz = {response.bandwidth(*curves[31]) / 1e6:.2f}")
+    code, lowest = response.lowest_bandwidth(curves)
+    print(f"bandwidth_min_mhz = {lowest / 1e6:.2f}")
+    print(f"bandwidth_min_code = {code}")
+    peaks = []
+    for code in AC_CODES:
+        peaks.append(response.peaking(*curves[code]))
+        print(f"peaking_code{code:02d}_db = {peaks[-1]:.3f}")
     print(f"peaking_db = {max(peaks):.3f}")
 
 

@@ -9,6 +9,8 @@
 * at the fixture's operating point.  Only nodes are named, so the bench runs
 * on the extracted quad as well as on the schematic.
 
+.include cells/hamvari_top.spice
+
 .param vc=0 vgs1=0.4 vdsx=0.33
 .param vg_held=0.4 vin_held=0.78 vd1_held=0.33 vd2_held=0.33 vout_held=1.0
 
@@ -35,7 +37,8 @@ ECN   VCN  0 rep 0 1
 VCP   vcpx VCP  'vc'
 VCN   VCN  vcnx 'vc'
 XQ    G D1 D2 0 hamvari_quad
-XC    IN OUTC D1 D2 G vcpx vcnx VBN VDD 0 hamvari_cascode
+XC    IN OUTC D1 D2 G vcpx vcnx VBN dnw1 dnw2 VDD 0 hamvari_cascode
+XW    D1 D2 dnw1 dnw2 0 hamvari_wells
 XRL   VDD  outl 0 rppd w=0.5u l=2.6u b=0
 VIL   outl OUTC 0
 XCL   OUTC 0 cap_cmim w=5.77u l=5.77u
@@ -47,7 +50,8 @@ VD1H  d1_held  0 'vd1_held'
 VD2H  d2_held  0 'vd2_held'
 VOUTH out_held 0 'vout_held'
 XQH   g_held d1_held d2_held 0 hamvari_quad
-XCH   in_held out_held d1_held d2_held g_held vcpx vcnx VBN VDD 0 hamvari_cascode
+XCH   in_held out_held d1_held d2_held g_held vcpx vcnx VBN dnwh1 dnwh2 VDD 0 hamvari_cascode
+XWH   d1_held d2_held dnwh1 dnwh2 0 hamvari_wells
 
 .nodeset v(G)=0.4 v(IN)=0.78 v(D1)=0.33 v(D2)=0.33
 

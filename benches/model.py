@@ -120,7 +120,8 @@ def control_noise(name, temp, vdd, codes):
 # -----------------------------------------------------------------------------
 
 def core_lines(name, temp, vdd, vcm, vbn, source, vc=0.0):
-    lines = header(name, temp, vdd, ["core_block.inc", "source_load.inc"])
+    lines = header(name, temp, vdd, ["../cells/hamvari_top.spice", "core_block.inc",
+                                     "source_load.inc"])
     return lines + [f".param vcm={vcm:.6f} vc={vc:.6f} vbn={vbn:.6f}",
                     "VDD VDD 0 'vdd'",
                     "VBN VBN 0 'vbn'",
@@ -207,8 +208,7 @@ def core_signal(name, temp, vdd, vcm_codes, vbn, vc_codes, vc_noise):
     return out
 
 
-GROUPS = [("quad", "xtop.xquad."), ("cascodes", "xtop.xcasc.xmc"),
-          ("level shift", "xtop.xcasc.xrls"), ("level shift", "xtop.xcasc.xmls"),
+GROUPS = [("quad", "xtop.xquad."), ("cascode cell", "xtop.xcasc."),
           ("TIA source", "rtia"), ("slicer load", "xrl.")]
 
 

@@ -7,6 +7,7 @@ Hamvari midpoint buffer loop gain, loop broken at the buffer output
 * Two ac runs inject a voltage and then a current there, and Middlebrook's
 * double-injection formula gives the loop gain with its real load.
 
+.include cells/hamvari_top.spice
 .include benches/pins_dc.inc
 .param d0=0 d1=0 d2=0 d3=0 d4=1 ts0=0 ts1=0 ts2=0 ts3=1 tc0=0 tc1=0 tc2=0 tc3=1
 
@@ -29,7 +30,8 @@ XDACB D0 D1 D2 D3 D4 TS0 TS1 TS2 TS3 TC0 TC1 TC2 TC3 VBN VBC PG
 + DT0 DT1 DT2 DT3 DT4 DB0 DB1 DB2 DB3 DB4 VMID VCP VCN VDD 0 hamvari_dac_bias
 XDAC  PG DT0 DT1 DT2 DT3 DT4 DB0 DB1 DB2 DB3 DB4 VCP VCN VMID VDD 0 hamvari_dac
 XQUAD G D1C D2C 0 hamvari_quad
-XCASC IN OUT D1C D2C G VCP VCN VBN VDD 0 hamvari_cascode
+XCASC IN OUT D1C D2C G VCP VCN VBN DNW1 DNW2 VDD 0 hamvari_cascode
+XWELL D1C D2C DNW1 DNW2 0 hamvari_wells
 XCW_VBN  VBN  0 cparasitic c=40f
 XCW_VBC  VBC  0 cparasitic c=25f
 XCW_VREF VREF 0 cparasitic c=15f

@@ -18,17 +18,25 @@ from hamvari import raw  # noqa: E402
 VVP = "hamvari_ctrl_cosim.vvp"
 LOGIC_SOURCES = [ROOT / "benches" / "hamvari_ctrl_cosim.sv", ROOT / "rtl" / "hamvari_ctrl.sv"]
 
-PROBES = ["@n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids]", "v(xtop.vref)", "v(xtop.vmid)"]
+PROBES = ["iref", "v(xtop.vref)", "v(xtop.vmid)"]
 PINS = [f"v({pin})" for words in tran_post.PINS.values() for pin in words]
-SAVED = ["@n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids]", "vil#branch", "xtop.vref", "xtop.vmid"]
+
+
+def saved(sink):
+    return ["vil#branch", "xtop.vref", "xtop.vmid", *sink.split(" + ")]
+
 
 # The operating point and the transient run in two ngspice processes,
 # because Icarus's engine runs once a process and a second analysis of the
-# same circuit finds it spent.
-OP_CONTROL = f"""save {' '.join(SAVED)}
+# same circuit finds it spent.  The reference current is the level-shift
+# sink's, a PTAT copy of it, summed over the sink's fingers.
+def op_control(sink):
+    return f"""save {' '.join(saved(sink))}
 op
+let iref = {sink}
 set filetype=binary
 write op.raw {' '.join(PROBES)}"""
+
 
 # XSPICE devices lower trtol from 7 to 1 for the whole circuit unless
 # xtrtol is set, which would give the analog part a time step of its own.
@@ -36,9 +44,12 @@ write op.raw {' '.join(PROBES)}"""
 # uic, because with XSPICE's event nodes in the circuit every uic run
 # stopped at its initial time point.  The first step is 0.1 ns, because a
 # 2 ns first step stopped with a time step too small at ff 105 C with wcs
-# passives.
-TRAN_CONTROL = f"""save {' '.join(SAVED)} {' '.join(pin[2:-1] for pin in PINS)}
-tran 0.1n 45u 0 2n
+# passives.  The largest step is 4 ns, 50 points a period of the 5 MHz
+# tone; at tt against 2 ns it moved no figure by more than 0.003 dB or 2 ns.
+def tran_control(sink):
+    return f"""save {' '.join(saved(sink))} {' '.join(pin[2:-1] for pin in PINS)}
+tran 0.1n 45u 0 4n
+let iref = {sink}
 set filetype=binary
 write tran.raw {' '.join(PROBES)} vil#branch {' '.join(PINS)}"""
 
@@ -74,8 +85,9 @@ def compile_logic(folder):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     compile_logic(folder)
-    aftertrim.run("tran_op", deck("whole-macro operating point", OP_CONTROL, powered=True))
-    aftertrim.run("tran", deck("whole-macro transient", TRAN_CONTROL, powered=False))
+    sink = aftertrim.sink_current(os.environ["SIGNOFF_NETLIST"])
+    aftertrim.run("tran_op", deck("whole-macro operating point", op_control(sink), powered=True))
+    aftertrim.run("tran", deck("whole-macro transient", tran_control(sink), powered=False))
     return tran_post.main()
 
 

@@ -20,7 +20,7 @@ CODE_WINDOW = 3e-6
 MEASURE_SPAN = 1e-6
 # one probe on each self-biased loop
 PROBES = {
-    "iref": "i(@n.xtop.xcasc.xmls1.nsg13_lv_nmos[ids])",
+    "iref": "iref",
     "vref": "v(xtop.vref)",
     "vmid": "v(xtop.vmid)",
 }

@@ -630,16 +630,21 @@ zero until their reset is released after the supply ramp.
 7. Drawn cells
 ==============
 
-The quad, the DAC's unit array with its resistor pair and the buffer are
-drawn by one klayout.db script each under ``layout/`` from the kit's own
-PCells, and every row of the macro simulates their capacitance
-extraction.  The quad is a common-centroid pair of rows, A B B A over
-B A A B, with a dummy unit at each end.  The DAC's 32 units are placed so
-that every bit's units share the array's centre, inside a ring of dummy
-units, and RP and RN are interdigitated with a dummy segment at each end.
-The buffer's input pair and mirror are each drawn as D A B B A D.  The
-table below holds each cell's figures from its own configuration in the
-CI run of section 4.
+The quad, the cascode cell, the DAC's unit array with its resistor pair
+and the buffer are drawn by one klayout.db script each under ``layout/``
+from the kit's own PCells, and every row of the macro simulates their
+capacitance extraction.  The quad is a common-centroid pair of rows,
+A B B A over B A A B, with a dummy unit at each end.  In the cascode cell
+MC1 and MC2 are drawn alike side by side, each in its own isolbox with a
+p+ tie to its source, and D1 and D2, and IN and OUT, leave by equal
+wires.  The extraction has no isolbox device, so the two wells are
+instanced at their drawn size (5.90 um by 16.47 um) one level up, and
+``make kit-lvs`` checks them with the kit's own LVS.  The DAC's 32 units
+are placed so that every bit's units share the array's centre, inside a
+ring of dummy units, and RP and RN are interdigitated with a dummy
+segment at each end.  The buffer's input pair and mirror are each drawn
+as D A B B A D.  The table below holds each cell's figures from its own
+configuration in the CI run of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -670,9 +675,8 @@ CI run of section 4.
      - 88.1
      - offset -1.87 to 2.71 mV (within 30)
 
-hamvari_cascode stays a schematic, because Magic cannot extract the
-kit's isolbox, and the reference and the DAC's bias chain stay schematics
-with the kit's wire loads.  The reference has a configuration of its own
+The reference and the DAC's bias chain stay schematics with the kit's
+wire loads.  The reference has a configuration of its own
 with one row, its start-up alone within 5 us (1.56 us at ss and -40 C
 with a 1 us ramp in the same CI run).  Two of the kit's rules are also
 measured by the layout scripts.  The largest distance from N+ outside a
@@ -682,6 +686,8 @@ space beside a wide Metal1 line is 0.570, 0.655 and 0.770 um against
 0.22 um, and no cell has a wide line on Metal2 to Metal5 or TopMetal2.
 
 .. image:: layout_hamvari_quad.png
+
+.. image:: layout_hamvari_cascode.png
 
 .. image:: layout_hamvari_dac.png
 
@@ -794,8 +800,12 @@ Some checks are not run, and they are listed here with their reasons.
 * The drawn cells' DRC runs without the antenna and density rules, and
   their own rows simulate no mismatch.  The macro's rows carry the
   mismatch.
-* hamvari_cascode is simulated as a schematic with wire loads, because
-  Magic cannot extract the kit's isolbox.
+* Signoff's LVS of hamvari_cascode does not see the isolated wells,
+  because Magic has no isolbox device.  The kit's KLayout LVS (``make
+  kit-lvs``) extracts them and their size is held to the simulated
+  wells, but the installed deck never joins the nBuLay tub to the n-well
+  ring, so the link from DNW1 and DNW2 to the tubs is checked by neither
+  LVS.  The item is listed in ``signoff/pending``.
 * The OpenROAD flow's KLayout DRC is not run on hamvari_ctrl, because on
   the bare block it reports only the whole-chip density rules, and the
   flow's ``make lvs`` fails as installed.  The routed block's violations

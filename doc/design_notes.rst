@@ -118,12 +118,12 @@ point of a scratch run of the top level at tt and -40 C.
    * - MC1, MC2
      - 75 um each
      - 50 um each at L = 0.2 um (four fingers of 12.5 um), with the
-       replica in the reference at 6.25 um so that it runs at MC1's
-       current density of 0.8 uA/um.  A 100 fF cap_cmim on D1 (CD1)
-       places the input loop's second pole, and CLS is 2.7 pF.  At 80 um
-       the ss 105 C bandwidth read 413 MHz once the quad was extracted;
-       the narrower cascodes take 17 fF off IN and, with the larger CLS,
-       give 441 MHz (section 5).
+       replica in the reference at 6.25 um so that it runs near MC1's
+       current density.  A 170 fF cap_cmim on D1 (CD1) places the input
+       loop's second pole, and CLS is 2.7 pF.  At 80 um the ss 105 C
+       bandwidth read 413 MHz once the quad was extracted; the narrower
+       cascodes take 17 fF off IN and, with the larger CLS, gave 441 MHz
+       (section 5).  CD1 comes from drawing the cell (section 9).
    * - unit current
      - PTAT
      - one PTAT and fifteen constant 1/32-unit subs in the blend, because
@@ -141,8 +141,11 @@ point of a scratch run of the top level at tt and -40 C.
        ss in an earlier gain-law run.
    * - level shift
      - 5 PTAT units
-     - five and a half units (0.41 V at 27 C), which lifts VIN by 35 mV
-       when hot so that MC1 keeps its saturation at code 0.
+     - two units into eleven 17.6 kOhm segments (0.41 V at 27 C).  Five
+       and a half units into four segments gave the same shift, and the
+       half unit over five lifted VIN by 35 mV when hot so that MC1
+       keeps its saturation at code 0.  The smaller sink leaves M1 more
+       of the TIA's current (section 9).
    * - Iu R
      - 11.8 mV
      - 14.7 mV (11 rppd segments a side), so that the untrimmed range at
@@ -166,8 +169,11 @@ point of a scratch run of the top level at tt and -40 C.
        d429e13, drawn cells extracted).
    * - isolated wells
      - none on D1, D2
-     - the kit's isolbox at 9 um by 12.5 um on D1 and on D2, the size of
-       each cascode's well.
+     - the kit's isolbox at its drawn size, 5.90 um by 16.47 um, on D1
+       and on D2, instanced in ``hamvari_top`` because the extraction
+       has no isolbox device.  Each deep n-well is fed from VDD through
+       54 kOhm, so the well's junction floats above about 40 MHz
+       (section 9).
    * - centre trim
      - ICONST less a PTAT share
      - half of 1.44 Ic less 0.64 Ip into each of the 16 cells, 0.45,
@@ -327,13 +333,45 @@ was checked with the bench named.
        and the worst law error was 0.472 dB, on sample 10, whose
        M1/M2 offset takes TC to 1 and M2 to 94 mV at code 0.
 
+   * - The wells of the netlist enlarged from 9 um by 12.5 um to 12 um by
+       17 um, a box that holds four 12.5 um fingers with their spacings,
+       cut code 0 to 331 MHz and raised the peaking at code 31 to
+       1.06 dB at ss 105 C and 36 uA (scratch copy of the ``ac`` deck of
+       commit 4f2c081).
+     - The well's p-to-deep-n junction, about 1 fF/um^2, lands on D1 and
+       D2, whose capacitance sets the output pole at the low codes and
+       the input loop's second pole.
+     - A 5.90 um by 16.47 um box drawn around the four fingers, the
+       deep n-wells fed through 54 kOhm, and the sink and RLS of
+       section 9.
+   * - With MC1 and MC2 as eight fingers of 6.25 um (a smaller well),
+       code 16 read -0.332 dB at ff, 1.08 V and -40 C, and ``make
+       headroom`` put M1 at 20.8 mV of VDS at code 31 with TC = 15 at
+       ff -40 C against 36.6 mV in the record of commit d429e13
+       (``signoff run`` of ``hamvari.toml`` and ``make headroom`` on the
+       working tree, cascode cell extracted).
+     - The narrower fingers raise the cascodes' threshold, so D1 and D2
+       sat 15 mV lower at the same gate voltage (operating point of a
+       scratch copy at tt, -40 C and code 31).  The VDS0 law of the
+       reference was fitted with the 12.5 um fingers.
+     - Four fingers of 12.5 um, as before, in a taller well.  Code 16
+       then read -0.160 dB at that point (``signoff sim`` of
+       ``code16`` on the schematic).
+   * - ``make kit-lvs`` passed with the wells of the reference at 9 um by
+       8.22 um against 10.22 um by 8.22 um drawn (a first layout with
+       eight fingers).
+     - The kit's isolbox device class has no parameter comparison.
+     - The script holds the extracted area and perimeter of each well
+       to the size that ``hamvari_top`` simulates, within 1%.
+
 4. Drawn cells
 ==============
 
-The quad, the DAC's unit array with RP and RN, and the buffer are drawn by
-one klayout.db script each under ``layout/``, from the kit's PCells.  Each
-passes the kit's KLayout DRC, matches its schematic in LVS and is simulated
-from its capacitance extraction in every row of the macro.  The traps met
+The quad, the cascode cell, the DAC's unit array with RP and RN, and the
+buffer are drawn by one klayout.db script each under ``layout/``, from the
+kit's PCells.  Each passes the kit's KLayout DRC, matches its schematic in
+LVS and is simulated from its capacitance extraction in every row of the
+macro.  The traps met
 while drawing are listed below.
 
 - The nmos and pmos PCells draw no gate contact, so the scripts add a poly
@@ -361,18 +399,52 @@ already holds the body's capacitance at both terminals.  The layout is
 left as drawn (read from ``flat.ext`` of ``signoff extract`` and the
 rppd PCell's code).
 
-hamvari_cascode stays a schematic, because Magic cannot extract the kit's
-isolbox, and the reference and the DAC's bias chain stay schematics with
-the kit's wire loads.
+The cascode cell is drawn by ``layout/hamvari_cascode.py`` (section 9).
+MC1 and MC2 are drawn by one function at two translations, each in its
+own isolbox with a p+ tie along its lower edge that is wired to the
+device's source, so the well is the bulk.  The sink sits mirrored about
+G between the wells, CD1 beside MC1, and the seventeen resistor segments
+(RLS and both wells' feeds) in one column beside CLS.  IN and OUT leave
+their drain risers over the same 3.09 um of Metal3.  The traps met while
+drawing it are listed below.
+
+- Every active area inside an isolated well must keep 0.59 um from the
+  well's edge, not the 0.31 um of N+ to an n-well, because rule nmosi.b
+  asks 1.24 um of nBuLay around it and the PCell's nBuLay reaches only
+  0.65 um past the well.
+- The tie's pSD must be 0.30 um from the gate (pSD.j), so the device
+  starts 0.33 um above the tie's active area.
+- TopMetal1 must be 1.64 um wide, so the tab into CD1's top plate is a
+  single full-width strip.
+- The kit's KLayout LVS reads net names only from the text purpose (25),
+  so the pins carry their text on both purposes.
+
+Magic's SG13G2 extraction has no isolbox device and puts no junction on
+a well.  It keeps each isolated p-well as a net of its own, so every
+finger of MC1 and MC2 comes out with its bulk on D1 or D2, and signoff's
+LVS matches the cell with the wells left out of both sides.  The wells
+are instanced one level up at the drawn size (``hamvari_wells`` in
+``cells/hamvari_top.spice``), on D1, D2 and the ports DNW1 and DNW2 that
+the cell's feed resistors reach.  ``make kit-lvs`` runs the kit's own
+KLayout LVS on the cell, whose deck extracts the isolboxes, against the
+schematic with the two wells added, and holds the area and perimeter of
+the drawn wells to those that ``hamvari_top`` simulates within 1%.  That
+deck also extracts every p+ tie as a device and never joins the nBuLay
+tub to the n-well ring, so the reference carries the ties and each tub
+on a net of its own, and the connection of DNW1 and DNW2 to the tubs is
+checked by neither LVS.  The kit's deck compares no isolbox size, which
+is why the script compares it.  The reference and the DAC's bias chain
+stay schematics with the kit's wire loads.
 
 5. Open risks and recorded attempts
 ===================================
 
-``make headroom`` (``doc/headroom.txt``, schematic, DC, run on commit
-d429e13) still shows two margins below the model's VDS,sat with the trim
-codes at their ends.  MC1 sits 7.5 mV below at code 0 at ff 105 C and
-41.5 mV below with TC = 0, because VIN sits only about 0.1 V above D1
-there.  The DAC unit of bit 0 sits 3.5 mV below at ss 105 C, code 31,
+``make headroom`` (``doc/headroom.txt``, DC, drawn cells extracted, run
+on the change that drew the cascode cell) still shows two margins below
+the model's VDS,sat with the trim codes at their ends.  MC1 sits 7.2 mV
+below at code 0 at ff 105 C and 41.3 mV below with TC = 0 (7.5 and
+41.5 mV in the run of commit d429e13 on the schematic), because VIN sits
+only about 0.1 V above D1 there.  The DAC unit of bit 0 sits 3.5 mV below at ss 105 C, code 31,
 TC = 15.  The gain-law, code-16
 and mismatch rows pass at these points, because the input loop holds M1's
 current whatever MC1 does and the top unit, still near 4 UT, loses little
@@ -407,10 +479,14 @@ three attempts are recorded in the table below, and the item stays in
      - -8.0 / -42.2
      - 26.1 / -4.9
      - 441
-   * - the design: attempt 3 with the larger main sinks (section 3)
+   * - attempt 3 with the larger main sinks (section 3)
      - -7.5 / -41.5
      - 27.4 / -3.5
-     - see section 2 of the README
+     - 440.6
+   * - the design: the cascode cell drawn (section 9)
+     - -7.2 / -41.3
+     - 27.4 / -3.5
+     - 479.6
 
 The bandwidth at code 31 is judged on the extracted core.  Attempt 1 left
 it at 413 MHz, 3% above the specification's 400 MHz, so the cascodes were
@@ -881,3 +957,131 @@ commit 06e1c34 then took 1619 s for the whole of ``.ci/run`` with the
 same figure for every row, although its benches again ran slower than
 in the run of 60fe5d6 (430 to 480 s for each ``tran`` run against 316 to
 332 s).
+
+9. Signal path drawn and the bandwidth at every code
+====================================================
+
+The -3 dB frequency follows the output current.  The table below gives it
+at five codes at ss, 1.08 V and 105 C with 36 uA in, the worst point of
+the input-current window, first on commit 4f2c081 (``signoff sim`` of
+``ac``, the cascode cell a schematic with typed wire loads and 9 um by
+12.5 um wells tied to VDD) and then on the design below with the cascode
+cell drawn and simulated from its extraction (``signoff sim`` of ``ac``
+on the tree of this change).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Design, ss 1.08 V 105 C, 36 uA (MHz)
+     - code 0
+     - code 8
+     - code 16
+     - code 24
+     - code 31
+   * - commit 4f2c081, cascode schematic
+     - 359.1
+     - 392.4
+     - 409.2
+     - 412.3
+     - 402.6
+   * - this design, cascode extracted
+     - 432.2
+     - 457.2
+     - 465.7
+     - 460.6
+     - 443.2
+
+Two poles set the response.  The input loop (M1's transconductance
+against the capacitance of G and IN, with D1 as its second pole) sets the
+-3 dB point at the upper codes.  The output pole at D2 is MC2's
+transconductance against D2's capacitance.  MC2 runs in weak inversion,
+so its transconductance is the output current over n UT, and at code 0
+with 36 uA in only 16 uA flows (14 uA on commit 4f2c081).  There the
+output pole comes close enough to pull the combined -3 dB point 10 to
+20% below the input loop's.  At 105 C UT is largest, so the pole is
+lowest there.  Added capacitance
+on each node was tried on scratch copies of the commit-4f2c081 deck: 10 fF
+cost 11 MHz at code 0 on D2 and 10 MHz on G or IN, 5 MHz on OUT, and
+10 fF on D1 gained 4.5 MHz, because D1's capacitance sets the input
+loop's peaking.
+
+The schematic's wells understated D2.  The kit's isolbox at 9 um by
+12.5 um carried about 83 fF of junction at zero bias on each of D1 and D2,
+and the well that the deck accepts around MC2's four 12.5 um fingers is
+longer still.  Four changes give the figures of the table.
+
+* MC1 and MC2 drawn as four fingers of 12.5 um, each in a well of
+  5.90 um by 16.47 um (the PCell's outer size, 54.6 um^2 of p-well
+  inside) with every active area 0.59 um from the well edge (rule
+  nmosi.b).
+* Each deep n-well fed from VDD through three rppd segments (54 kOhm),
+  so that above about 40 MHz the p-well's junction sits in series with
+  the deep n-well's smaller junction to the substrate.  ``cascode.sp``
+  reads 92 fF on D2 at 10 MHz and 67 fF at 300 MHz on the extraction at
+  tt (the cell, its wiring and MC2's well, with MC2 at code 0's current).
+* The level-shift sink cut from five and a half PTAT units to two, and
+  RLS lengthened from four to eleven segments (34 um each) for the same
+  0.41 V.  The sink's current is taken from the TIA's before M1 sees it,
+  so M1 and M2 now carry about 11% more current at the same input, and
+  both poles move up with it.  VIN at code 31 moved by 0.2 mV, to
+  0.8615 V at this point.
+* CD1 raised from 100 to 170 fF, because the smaller well left D1 with
+  less capacitance and the input loop without peaking.
+
+How much each drawn part costs was read on scratch copies of the final
+extracted deck, by taking it out again, in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Part left out, ss 1.08 V 105 C, 36 uA
+     - code 0 (MHz)
+     - code 31 (MHz)
+     - peaking at code 16 (dB)
+   * - none (the design)
+     - 432.2
+     - 443.2
+     - 0.58
+   * - MC2's well junction on D2
+     - 456.2
+     - 450.7
+     - 0.74
+   * - MC1's well junction on D1
+     - 428.0
+     - 441.2
+     - 0.36
+   * - the wells' feed resistors (both deep n-wells on VDD)
+     - 412.3
+     - 441.2
+     - 0.87
+   * - CLS's bottom plate on G (18.1 fF, subtracted)
+     - 451.9
+     - 464.9
+     - 0.71
+
+MC2's well costs 24 MHz at code 0, and the feed resistors give back
+20 MHz of what a well tied to VDD would cost.  CLS's Metal5 plate puts
+18.1 fF on G (a scratch extraction of CLS alone read 18.1 fF from the
+bottom plate and 6.2 fF from the top plate to the substrate) and costs
+20 to 22 MHz at every code.  Its bottom plate lands on G rather than IN,
+because 20 fF on G cost 22 MHz at code 31 on the scratch copies against
+23 MHz on IN.  MC1's well adds 4 MHz at code 0, since it adds to CD1.
+
+The peaking is now largest at codes 16 and 24 rather than at the ends of
+the range, so the ``ac`` bench reads it at all five codes and its
+``peaking_db`` is the largest of them.  CD1 at 11.5 and 12.5 um a side
+(205 and 245 fF) gave 438 and 442 MHz at code 0 but 0.98 and 1.44 dB of
+peaking at code 16 at ss -40 C, so it stays at 10.5 um (170 fF).  The aim
+of 440 MHz at every code is met at codes 8 to 31 and missed by 8 MHz at
+code 0 at 36 uA.  At 42 uA every code reads 492 MHz or more.
+
+The larger current in M1 and M2 costs cold gain range.  At ss -40 C,
+``signoff sim`` of ``gainlaw`` on the schematic read 12.007 dB for
+mismatch sample 1, against 12.096 dB in the clean-clone CI run of commit
+64c8310, and the same run with the sink and RLS of commit 4f2c081 put
+back (everything else as in this design) read 12.100 dB.  The nominal
+part went from 12.66 to 12.54 dB there.  The row is met, with 0.007 dB
+to spare, and the trimmed range at ss -40 C is the subject of the yield
+work that follows.

@@ -303,3 +303,69 @@ and the buffer simulated from their extraction.
        that every pin sits at a logic level and holds the loaded codes at
        the end of the ramp, after the trim load and in each code window,
        which fails the run otherwise
+
+4. Review before drawing the signal path
+========================================
+
+The drawn core was reviewed again before the cascode cell was drawn,
+because its isolated wells, its capacitor plates and the benches' probes
+all change once every row simulates its extraction.  The failing cases
+below are the review's hand computations and a ``signoff sim`` run of the
+``ac`` bench at five codes on commit 4f2c081.  The figures in the fix
+column come from ``signoff sim`` runs with the cascode cell extracted
+(design notes, section 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R20
+     - At ss, 1.08 V and 105 C with 36 uA in, code 0 reads 359 MHz and
+       code 8 393 MHz, so the lower third of the range sits below
+       400 MHz, and only code 31 has a row.  Drawing the cascode cell
+       adds CLS's Metal5 plate (about 17 fF) on the input node, where
+       19 fF cost 4% of the bandwidth, so code 31 would fall near
+       388 MHz.
+     - serious
+     - The cell is drawn first, and the bandwidth is designed on its
+       extraction: wells drawn at the size that four 12.5 um fingers
+       need, the deep n-wells fed through 54 kOhm, a two-unit sink with an eleven-segment
+       RLS that leaves M1 11% more current, and CD1 at 170 fF.  The
+       lowest of five codes reads 431.8 MHz at 36 uA and 491.4 MHz at
+       42 uA.
+     - ``bandwidth_all_codes`` at ss, 1.08 V and 105 C with 36 and
+       42 uA; ``make bandwidth``
+   * - R21
+     - Magic's extraction has no isolbox device and puts no capacitance
+       on a well, so the 83 fF of each well junction on D1 and D2 would
+       leave every simulated netlist.  The netlist's 9 um by 12.5 um box
+       cannot hold a 12.5 um finger with its spacings.
+     - serious
+     - The wells are instanced in ``hamvari_top`` at the drawn size
+       (5.90 um by 16.47 um) on D1, D2 and the cell's ports DNW1 and
+       DNW2, so every netlist, schematic or extracted, carries them.
+       Signoff's LVS matches the cell without them.  The kit's KLayout
+       LVS extracts them and ``make kit-lvs`` holds their drawn area and
+       perimeter to the simulated size.  Neither LVS checks the link
+       from DNW1 and DNW2 to the tubs, which stays listed.
+     - ``hamvari_cascode`` analog configuration (DRC, LVS, ``d2_cap``
+       row); ``make kit-lvs`` in ``make check``
+   * - R22
+     - The after-trim benches read the output current from MC2 by name,
+       the tran bench the reference current from MLS1, and the headroom
+       deck MC1 and MC2, so with the cell extracted every after-trim row,
+       the model's agreement and the start-up row stop with a missing
+       device.
+     - serious
+     - The output current is read from the load's own source VIL.  The
+       sink's fingers (drain G, gate VBN) and the cascodes' and the DAC
+       bit-0 unit's fingers are found in ``$SIGNOFF_NETLIST`` by their
+       terminals, and a probe that finds none fails the run.  The
+       headroom bench became a command bench and runs on the extraction.
+     - every after-trim row, ``startup`` and ``model_agreement`` with the
+       cascode cell extracted; pytest cases on an extracted cascode

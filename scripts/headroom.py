@@ -23,7 +23,7 @@ COLUMNS = ["mc1_margin", "mc2_margin", "dac_margin", "vds_m1", "vds_m2"]
 
 
 def run(corner, at):
-    command = ["signoff", "sim", CONFIG, "headroom", "--schematic", "--corner", corner]
+    command = ["signoff", "sim", CONFIG, "headroom", "--corner", corner]
     if at:
         command += ["--at", at]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -50,7 +50,7 @@ def main():
     text = "\n".join(rows) + "\n"
     print(text, end="")
     pathlib.Path("doc/headroom.txt").write_text(
-        "Saturation margins (mV) from `make headroom` on the schematic.\n"
+        "Saturation margins (mV) from `make headroom`, drawn cells extracted.\n"
         "Margins are VDS less the model's VDS,sat; vds_m1 and vds_m2 in mV, vin in V.\n"
         "TS = 8 throughout.  c0 and c31 are codes 0 and 31 with TC = 8; c0tc has\n"
         "TC = 0 and c31tc has TC = 15.\n\n" + text)

@@ -19,6 +19,25 @@ def test_m2_fingers_in_either_diffusion_order():
     assert aftertrim.m2_units(CASES / "quad_extracted.spice") == ["x1", "x2"]
 
 
+def test_sink_fingers_found_by_terminals():
+    expression = aftertrim.sink_current(CASES / "cascode_extracted.spice")
+    assert expression == "@n.xtop.xcasc.x7.nsg13_lv_nmos[ids] + @n.xtop.xcasc.x9.nsg13_lv_nmos[ids]"
+
+
+def test_cascode_fingers_found_by_terminals():
+    netlist = CASES / "cascode_extracted.spice"
+    assert aftertrim.fingers(netlist, "hamvari_cascode", "out", "vcp") == ["x2", "x3"]
+    assert aftertrim.fingers(netlist, "hamvari_cascode", "in", "vcn") == ["x1", "x4"]
+
+
+def test_missing_sink_fails(tmp_path):
+    netlist = tmp_path / "cascode.spice"
+    netlist.write_text(".subckt hamvari_cascode IN OUT D1 D2 G VCP VCN VBN VDD VSS\n"
+                       "X1 G VSS VSS VSS sg13_lv_nmos w=2u l=2u\n.ends\n")
+    with pytest.raises(aftertrim.BenchError):
+        aftertrim.sink_current(netlist)
+
+
 def test_netlist_without_quad_fails(tmp_path):
     netlist = tmp_path / "empty.spice"
     netlist.write_text(".subckt other D2 VSS\nX1 D2 D2 VSS VSS sg13_lv_nmos w=1u l=1u\n.ends\n")

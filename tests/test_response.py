@@ -98,6 +98,48 @@ def test_reference_outside_data_raises():
 
 
 # ----------------------------------------------------------------------
+# Lowest bandwidth over codes
+# ----------------------------------------------------------------------
+
+def pole_curves(poles):
+    freq = grid(40)
+    return {code: (freq, one_pole(freq, pole)) for code, pole in poles.items()}
+
+
+def test_lowest_bandwidth_first():
+    code, found = response.lowest_bandwidth(pole_curves({0: 360e6, 16: 410e6, 31: 440e6}))
+    assert code == 0
+    assert found == pytest.approx(360e6, rel=5e-3)
+
+
+def test_lowest_bandwidth_last():
+    code, found = response.lowest_bandwidth(pole_curves({0: 440e6, 16: 410e6, 31: 360e6}))
+    assert code == 31
+    assert found == pytest.approx(360e6, rel=5e-3)
+
+
+def test_lowest_bandwidth_in_the_middle_of_two_poles():
+    freq = grid(50)
+    curves = {0: (freq, two_pole(freq, 500e6, 800e6)), 8: (freq, one_pole(freq, 380e6)),
+              31: (freq, one_pole(freq, 450e6))}
+    code, found = response.lowest_bandwidth(curves)
+    assert code == 8
+    assert found == pytest.approx(380e6, rel=5e-3)
+
+
+def test_lowest_bandwidth_fails_when_one_response_never_falls():
+    freq = grid(20, stop=100e6)
+    curves = {0: (freq, one_pole(freq, 50e6)), 31: (freq, one_pole(freq, 400e6))}
+    with pytest.raises(ValueError):
+        response.lowest_bandwidth(curves)
+
+
+def test_lowest_bandwidth_of_nothing_fails():
+    with pytest.raises(ValueError):
+        response.lowest_bandwidth({})
+
+
+# ----------------------------------------------------------------------
 # Peaking
 # ----------------------------------------------------------------------
 

@@ -4,6 +4,8 @@
 
 import numpy as np
 
+from .worst import worst
+
 HALF_POWER_DB = 10.0 * np.log10(2.0)
 
 
@@ -65,3 +67,15 @@ def peaking(freq, h, ref_freq=1e6):
     reference = _reference_db(freq, level_db, ref_freq)
     above = level_db[freq >= ref_freq]
     return max(0.0, float(above.max() - reference))
+
+
+def lowest_bandwidth(curves, ref_freq=1e6):
+    """Key and -3 dB frequency of the narrowest of several responses,
+    given as a mapping of key to (freq, h).  A response that never falls
+    by half power fails the whole pick."""
+    if not curves:
+        raise ValueError("no responses to pick from")
+    keys = list(curves)
+    widths = [bandwidth(*curves[key], ref_freq=ref_freq) for key in keys]
+    index, value = worst(widths, "min")
+    return keys[index], value

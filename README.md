@@ -25,12 +25,12 @@ The gain element is the all-NMOS tunable-gain cascode mirror of H. Faraji Baghta
   ICONST ---> hamvari_ref ---> VBN, VBC, VREF ---> hamvari_ota (unity gain) ---> VMID
 ```
 
-The table below lists the leaf cells. Each is one hand-written ngspice subcircuit in `cells/`, except `hamvari_dac.spice` and `hamvari_dac_bias.spice`, which `cells/gen_hamvari_dac.py` and `cells/gen_hamvari_dac_bias.py` write from their device tables. The quad, the DAC array and the buffer are drawn (section 3) and simulated from their extraction in every row; hamvari_cascode stays a schematic, because Magic cannot extract the kit's isolbox, and the reference and the DAC's bias chain stay schematics with the kit's wire loads.
+The table below lists the leaf cells. Each is one hand-written ngspice subcircuit in `cells/`, except `hamvari_dac.spice` and `hamvari_dac_bias.spice`, which `cells/gen_hamvari_dac.py` and `cells/gen_hamvari_dac_bias.py` write from their device tables. The quad, the cascode cell, the DAC array and the buffer are drawn by one script each in `layout/` and simulated from their extraction in every row. The extraction has no isolbox device, so the cascodes' isolated wells are instanced at their drawn size one level up, in `cells/hamvari_top.spice`. The reference and the DAC's bias chain stay schematics with the kit's wire loads.
 
 | Cell | Contents |
 |---|---|
 | hamvari_quad | M1 and M2, eight 20 um units at L = 0.13 um in a common-centroid quad with dummies |
-| hamvari_cascode | MC1 and MC2 (50 um, L = 0.2 um) in isolated p-wells with bulk on source, the input loop's compensation cap on D1, level shift RLS with CLS (2.7 pF), the PTAT sink ILS |
+| hamvari_cascode | MC1 and MC2 (50 um, L = 0.2 um) in isolated p-wells with bulk on source and deep n-wells fed from VDD through 54 kOhm, the input loop's compensation cap on D1 (170 fF), level shift RLS (eleven rppd segments) with CLS (2.7 pF), the two-unit PTAT sink ILS |
 | hamvari_dac | the drawn array: 32 PMOS unit sources with their steering switches and the rppd pair RP, RN to VMID |
 | hamvari_dac_bias | the DAC's bias and trim chain: bit drivers, the unit diode, two 16-unit sinks, the filter caps, 4-bit slope trim, 4-bit centre trim whose current (1.44 ICONST/10 less 0.64 of the PTAT unit, halved) follows an offset's 1/T drift, the PTAT code-16 skew |
 | hamvari_ota | five-transistor OTA with an NMOS pair, in unity gain at the top level |
@@ -107,7 +107,7 @@ Two commands set up and run everything on a fresh machine with the tools below.
 | Command | What it does |
 |---|---|
 | `make` | the main job: trims the part at 27 C and 1.2 V and prints the trimmed gain table of codes 0 to 31 at -40, 27 and 105 C, at the typical process and 1.2 V, with the trim codes |
-| `make check` | the tests: pytest on the measurement and model package, then `signoff run` on each configuration in `signoff/`, and the list in `signoff/pending` |
+| `make check` | the tests: pytest on the measurement and model package, the kit's LVS of the cascode cell, then `signoff run` on each configuration in `signoff/`, and the list in `signoff/pending` |
 
 Both make the Python packages that the project imports (numpy and pytest) in a venv under `build/`, so an empty HOME will do, and both draw the cells first. `.ci/run` calls both. `make` prints its table at the end, and keeps the run under `build/gaintable/`. The targets in the table below run outside CI, and each records its result in `doc/`.
 
@@ -116,7 +116,9 @@ Both make the Python packages that the project imports (numpy and pytest) in a v
 | `make layout` | the drawn cells' GDS under `build/gds/`; `make layout-png` draws their pictures in `doc/` |
 | `make core` | the core characterisation at the three corners and -40, 27 and 105 C |
 | `make model` | the behavioural model's records into `doc/model_records.txt`: the gain over supply and temperature, THD against input amplitude, and the trim over 10,000 mismatch draws |
+| `make kit-lvs` | the kit's own KLayout LVS of the cascode cell, which extracts the isolated wells, with their drawn size held to the simulated one (also part of `make check`) |
 | `make headroom` | the saturation margins of the cascodes and the DAC's top unit into `doc/headroom.txt` |
+| `make bandwidth` | the -3 dB frequency at codes 0, 8, 16, 24 and 31 at every corner, three temperatures and three input currents into `doc/bandwidth.txt` |
 | `make crossings` | the short benches at the crossings of process and passives into `doc/crossings.txt` |
 | `make trim` | the production trim of 20 fixed-seed mismatch instances, rechecked at every corner, into `doc/trim.txt` |
 | `make plots` | the datasheet curves in `doc/` and their figures in `doc/curves.txt`, among them the supply sensitivity and the settling after a supply step (it adds matplotlib to the venv) |

@@ -15,3 +15,7 @@ The files that the deck and the tests write are listed in the table below.
 ## 2. Quad netlist
 
 `quad_extracted.spice` is the input of `tests/test_aftertrim.py`: a small quad in the form that the capacitance-only extraction writes, in which either diffusion of a finger may be named its drain. The planted-offset bench must find both of M2's fingers, X1 and X2, and no device of M1, the dummy or another subcircuit.
+
+## 3. Cascode netlist
+
+`cascode_extracted.spice` is a cascode cell in the same extracted form, for the probes that find devices by their terminals. The start-up probe must sum the sink's two fingers, X7 and X9 (drain on G, gate on VBN), and no other device, and the headroom bench must find MC2's fingers X2 and X3 and MC1's X1 and X4 in either diffusion order.
