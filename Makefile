@@ -8,10 +8,11 @@ TT       := tt_1v20_27c
 CORNERS  := tt_1v20_27c ss_1v08_m40c ff_1v32_105c
 
 # Python packages live in a venv under build/, so that an empty HOME will do;
-# the benches' python3 is the venv's.
+# the benches' python3 is the venv's.  klayout is the module that the kit's
+# LVS runner reads the layout with.
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python3
-PACKAGES := numpy pytest
+PACKAGES := numpy pytest klayout
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # drawn cells, one klayout.db script each; the kit's PCells need the

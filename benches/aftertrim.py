@@ -392,9 +392,9 @@ AC_CODES = (0, 8, 16, 24, 31)
 
 
 def bench_ac(codes):
-    """-3 dB frequency and peaking at five codes over the range, and the
-    lowest and highest of them.  Each AC analysis keeps its own operating
-    point for the DC check."""
+    """-3 dB frequency and peaking at five codes over the range, the lowest
+    of the frequencies and the largest peaking.  Each AC analysis keeps its
+    own operating point for the DC check."""
     temp, vdd = corner()
     steps = ["option keepopinfo", "save vil#branch in"]
     for code in AC_CODES:

@@ -3,7 +3,7 @@
 * =============================================================================
 * MC1 and MC2 sit each in its own isolated p-well with the bulk on the
 * source, so the source follows the gate with no body effect.  Each deep
-* n-well is fed from VDD through a resistor, so that above a few MHz the
+* n-well is fed from VDD through a resistor, so that above about 40 MHz the
 * well junction on D1 and D2 sits in series with the deep n-well's own
 * junction to the substrate.  The wells themselves are instanced one level
 * up at their drawn size, on the ports DNW1 and DNW2, because the layout
@@ -24,9 +24,9 @@ XRW2B nw2a nw2b VSS rppd w=0.5u l=34u b=0
 XRW2C nw2b DNW2 VSS rppd w=0.5u l=34u b=0
 
 * input-loop compensation
-* CD1 sets the second pole of the input loop at D1 for about 0.5 dB of
-* peaking at code 31, which carries the -3 dB point 10% higher than a
-* bare D1 node does.
+* CD1 sets the second pole of the input loop at D1.  170 fF gives about
+* 0.6 dB of peaking at codes 16 and 24, the most of any code; 205 fF gave
+* 1 dB there.
 XCD1  D1  VSS cap_cmim w=10.5u l=10.5u  ; 170 fF, in place of the well junction that no longer loads D1
 
 * level shift, IN sits ILS RLS above G

@@ -408,6 +408,155 @@ corner unless stated.
      - at most 0.90
      - V
 
+The -3 dB frequency falls with the output current, so code 0 is the
+narrowest code at every point, and the peaking of the input loop is
+largest at codes 16 and 24.  The table below gives the bandwidth at five
+codes and the largest peaking of the five at both ends of the
+input-current window, from ``make bandwidth`` (``doc/bandwidth.txt``,
+which also holds 40 uA) on the tree of commit 14bfc6d, drawn cells
+extracted.  Each row keeps the process, passives and supply of its
+corner and sets its own temperature.  The project row
+``bandwidth_all_codes`` holds the lowest of the five codes at 400 MHz or
+more at ss, 1.08 V and 105 C with 36 and 42 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Process, supply, temperature, input (MHz, peaking dB)
+     - code 0
+     - code 8
+     - code 16
+     - code 24
+     - code 31
+     - peaking
+   * - tt, 1.20 V, -40 C, 36 uA
+     - 622.2
+     - 658.2
+     - 670.3
+     - 666.5
+     - 648.1
+     - 0.33
+   * - tt, 1.20 V, -40 C, 42 uA
+     - 689.4
+     - 728.0
+     - 739.6
+     - 734.8
+     - 707.3
+     - 0.29
+   * - tt, 1.20 V, 27 C, 36 uA
+     - 527.3
+     - 558.9
+     - 569.8
+     - 565.4
+     - 546.1
+     - 0.34
+   * - tt, 1.20 V, 27 C, 42 uA
+     - 591.0
+     - 625.7
+     - 636.9
+     - 630.6
+     - 603.8
+     - 0.31
+   * - tt, 1.20 V, 105 C, 36 uA
+     - 437.5
+     - 463.5
+     - 472.4
+     - 467.1
+     - 448.6
+     - 0.33
+   * - tt, 1.20 V, 105 C, 42 uA
+     - 495.5
+     - 524.3
+     - 533.4
+     - 526.2
+     - 501.0
+     - 0.32
+   * - ss, 1.08 V, -40 C, 36 uA
+     - 630.1
+     - 663.1
+     - 673.9
+     - 671.0
+     - 656.3
+     - 0.58
+   * - ss, 1.08 V, -40 C, 42 uA
+     - 698.6
+     - 733.8
+     - 744.1
+     - 740.3
+     - 717.7
+     - 0.52
+   * - ss, 1.08 V, 27 C, 36 uA
+     - 525.5
+     - 556.1
+     - 566.8
+     - 562.5
+     - 545.8
+     - 0.61
+   * - ss, 1.08 V, 27 C, 42 uA
+     - 591.3
+     - 624.8
+     - 635.3
+     - 629.5
+     - 606.0
+     - 0.57
+   * - ss, 1.08 V, 105 C, 36 uA
+     - 432.2
+     - 457.2
+     - 465.7
+     - 460.6
+     - 443.2
+     - 0.59
+   * - ss, 1.08 V, 105 C, 42 uA
+     - 492.0
+     - 519.8
+     - 528.5
+     - 521.6
+     - 497.9
+     - 0.57
+   * - ff, 1.32 V, -40 C, 36 uA
+     - 639.4
+     - 681.0
+     - 695.5
+     - 692.5
+     - 661.9
+     - 0.16
+   * - ff, 1.32 V, -40 C, 42 uA
+     - 710.5
+     - 752.8
+     - 766.2
+     - 762.6
+     - 721.6
+     - 0.14
+   * - ff, 1.32 V, 27 C, 36 uA
+     - 543.0
+     - 579.1
+     - 592.0
+     - 587.9
+     - 562.0
+     - 0.16
+   * - ff, 1.32 V, 27 C, 42 uA
+     - 609.6
+     - 646.8
+     - 659.4
+     - 653.9
+     - 620.6
+     - 0.15
+   * - ff, 1.32 V, 105 C, 36 uA
+     - 443.6
+     - 476.9
+     - 486.6
+     - 481.8
+     - 459.3
+     - 0.17
+   * - ff, 1.32 V, 105 C, 42 uA
+     - 505.1
+     - 538.1
+     - 547.8
+     - 541.4
+     - 513.2
+     - 0.15
+
 The gain's dependence on the supply is given in the table below from the
 ``supply`` bench, which trims the part, reads code 31 at 1.08, 1.20 and
 1.32 V at the corner's temperature, and then steps the supply by 60 mV
@@ -718,6 +867,10 @@ row.
    * - hamvari_quad
      - analog
      - DRC, LVS, extraction, gate capacitance, 1 planted fault
+     - SIGNOFF PASS
+   * - hamvari_cascode
+     - analog
+     - DRC, LVS, extraction, capacitance on D2
      - SIGNOFF PASS
    * - hamvari_dac
      - analog

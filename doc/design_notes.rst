@@ -1077,6 +1077,15 @@ peaking at code 16 at ss -40 C, so it stays at 10.5 um (170 fF).  The aim
 of 440 MHz at every code is met at codes 8 to 31 and missed by 8 MHz at
 code 0 at 36 uA.  At 42 uA every code reads 492 MHz or more.
 
+Extraction renames the cascode cell's devices and splits them into
+fingers, so no bench reads a device of it by name.  The after-trim
+benches take the output current from the load's own source VIL, the
+``tran`` bench sums the level-shift sink's fingers (drain on G, gate on
+VBN) that it finds in the netlist under test, and ``make headroom`` is a
+command bench that finds MC1's, MC2's and the DAC bit-0 unit's fingers
+the same way and runs on the extraction.  A probe that finds no finger
+stops the run.
+
 The larger current in M1 and M2 costs cold gain range.  At ss -40 C,
 ``signoff sim`` of ``gainlaw`` on the schematic read 12.007 dB for
 mismatch sample 1, against 12.096 dB in the clean-clone CI run of commit

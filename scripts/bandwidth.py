@@ -49,7 +49,21 @@ def run(corner):
     return points
 
 
+def stamp():
+    """Commit of the run, and the files outside doc/ that differ from it."""
+    def git(*arguments):
+        done = subprocess.run(["git", *arguments], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise SystemExit(f"bandwidth: git {' '.join(arguments)} failed: {done.stderr.strip()}")
+        return done.stdout.strip()
+    commit = git("rev-parse", "--short", "HEAD")
+    changed = [path for path in git("diff", "--name-only", "HEAD").split() if not path.startswith("doc/")]
+    tree = f"with uncommitted changes to {', '.join(changed)}" if changed else "clean tree"
+    return f"commit {commit} ({tree})"
+
+
 def main():
+    run_of = stamp()
     header = (f"{'corner':<14}{'temp':>6}{'iin uA':>8}"
               + "".join(f"{f'code {code}':>9}" for code in CODES)
               + f"{'lowest':>9}{'peaking':>9}")
@@ -62,8 +76,8 @@ def main():
     text = "\n".join(rows) + "\n"
     print(text, end="")
     pathlib.Path("doc/bandwidth.txt").write_text(
-        "-3 dB frequency in MHz at five codes after trim, from `make bandwidth`,\n"
-        "drawn cells extracted.  Each part is trimmed at 27 C and 1.2 V at its own\n"
+        f"-3 dB frequency in MHz at five codes after trim, from `make bandwidth` on\n"
+        f"{run_of}, drawn cells extracted.  Each part is trimmed at 27 C and 1.2 V at its own\n"
         "input current; the corner's process, passives and supply hold, and the\n"
         "temperature and input current are those of the row.  Peaking is the\n"
         "largest of the five codes, in dB.\n\n" + text)

@@ -112,7 +112,7 @@ def main():
 
     deck = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "lvs"
     run_dir = WORK / f"run_{CELL}"
-    done = subprocess.run([os.environ.get("PYTHON_EXE", "python3"), str(deck / "run_lvs.py"),
+    done = subprocess.run([sys.executable, str(deck / "run_lvs.py"),
                            f"--layout={layout}", f"--netlist={netlist}", f"--topcell={CELL}",
                            f"--run_dir={run_dir}", "--run_mode=deep"],
                           capture_output=True, text=True)

@@ -109,7 +109,7 @@ Two commands set up and run everything on a fresh machine with the tools below.
 | `make` | the main job: trims the part at 27 C and 1.2 V and prints the trimmed gain table of codes 0 to 31 at -40, 27 and 105 C, at the typical process and 1.2 V, with the trim codes |
 | `make check` | the tests: pytest on the measurement and model package, the kit's LVS of the cascode cell, then `signoff run` on each configuration in `signoff/`, and the list in `signoff/pending` |
 
-Both make the Python packages that the project imports (numpy and pytest) in a venv under `build/`, so an empty HOME will do, and both draw the cells first. `.ci/run` calls both. `make` prints its table at the end, and keeps the run under `build/gaintable/`. The targets in the table below run outside CI, and each records its result in `doc/`.
+Both make the Python packages that the project imports (numpy, pytest and klayout, whose module the kit's LVS runner needs) in a venv under `build/`, so an empty HOME will do, and both draw the cells first. `.ci/run` calls both. `make` prints its table at the end, and keeps the run under `build/gaintable/`. The targets in the table below run outside CI, and each records its result in `doc/`.
 
 | Command | What it does |
 |---|---|
