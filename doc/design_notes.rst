@@ -357,12 +357,13 @@ was checked with the bench named.
      - Four fingers of 12.5 um, as before, in a taller well.  Code 16
        then read -0.160 dB at that point (``signoff sim`` of
        ``code16`` on the schematic).
-   * - ``make kit-lvs`` passed with the wells of the reference at 9 um by
-       8.22 um against 10.22 um by 8.22 um drawn (a first layout with
-       eight fingers).
-     - The kit's isolbox device class has no parameter comparison.
-     - The script holds the extracted area and perimeter of each well
-       to the size that ``hamvari_top`` simulates, within 1%.
+   * - ``make kit-lvs`` passed with wells and ties of the wrong size in
+       the reference, and failed on a fresh clone with the right ones.
+     - The kit's LVS runner appends every run to one log in its run
+       folder and reads its verdict from that log, so an earlier run's
+       lines decided a later one.
+     - The script empties the run folder first.  A well 15 um long in
+       the reference against 16.47 um drawn then fails the comparison.
 
 4. Drawn cells
 ==============
@@ -427,13 +428,12 @@ are instanced one level up at the drawn size (``hamvari_wells`` in
 ``cells/hamvari_top.spice``), on D1, D2 and the ports DNW1 and DNW2 that
 the cell's feed resistors reach.  ``make kit-lvs`` runs the kit's own
 KLayout LVS on the cell, whose deck extracts the isolboxes, against the
-schematic with the two wells added, and holds the area and perimeter of
-the drawn wells to those that ``hamvari_top`` simulates within 1%.  That
+schematic with the two wells added at the size that ``hamvari_top``
+simulates, and the deck compares their area and perimeter.  That
 deck also extracts every p+ tie as a device and never joins the nBuLay
 tub to the n-well ring, so the reference carries the ties and each tub
 on a net of its own, and the connection of DNW1 and DNW2 to the tubs is
-checked by neither LVS.  The kit's deck compares no isolbox size, which
-is why the script compares it.  The reference and the DAC's bias chain
+checked by neither LVS.  The reference and the DAC's bias chain
 stay schematics with the kit's wire loads.
 
 5. Open risks and recorded attempts

@@ -10,13 +10,14 @@
 # metal and the well under it, and leaves the nBuLay tub on a net of its
 # own (it never joins the tub to the n-well ring), so the reference carries
 # the ties and puts each tub on a net of its own too.  The connection of
-# DNW1 and DNW2 to the tubs is therefore not compared.  The deck compares no
-# isolbox size either, so the area and perimeter that it extracts are held
-# here to the wells that hamvari_top simulates.
+# DNW1 and DNW2 to the tubs is therefore not compared.  The wells of the
+# reference take their size from hamvari_top, so the deck's comparison of
+# their area and perimeter holds the drawn wells to the simulated ones.
 
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -24,14 +25,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL = "hamvari_cascode"
 WORK = ROOT / "build" / "kit_lvs"
 
-SIZE_TOLERANCE = 0.01
-
-# drawn ties: the VSS rail and each well's tie; the deck compares no tie
-# size, so none is given
+# drawn ties: the VSS rail (33.5 um by 0.6 um) and each well's tie
+# (2.62 um by 0.36 um)
 TIES = [
-    "RT0 VSS sub ptap1",
-    "RT1 D1 w1 ptap1",
-    "RT2 D2 w2 ptap1",
+    "RT0 VSS sub ptap1 A=20.1p P=68.2u",
+    "RT1 D1 w1 ptap1 A=0.9432p P=5.96u",
+    "RT2 D2 w2 ptap1 A=0.9432p P=5.96u",
 ]
 
 # bulk of each device in the deck's nets: the cascodes in their wells,
@@ -74,33 +73,6 @@ def reference(schematic, well):
     return "\n".join(rows) + "\n"
 
 
-def extracted_wells(circuit):
-    """Area in um^2 and perimeter in um of each isolbox that the kit's
-    deck extracted."""
-    wells = []
-    for row in circuit.splitlines():
-        if " isolbox " in row:
-            area = re.search(r"\ba=([\d.]+)p", row)
-            perimeter = re.search(r"\bp=([\d.]+)u", row)
-            if not (area and perimeter):
-                raise SystemExit(f"kit_lvs: unreadable isolbox line '{row}'")
-            wells.append((float(area.group(1)), float(perimeter.group(1))))
-    return wells
-
-
-def check_wells(wells, well):
-    width, length = well
-    area, perimeter = width * length, 2 * (width + length)
-    if len(wells) != 2:
-        return f"{len(wells)} isolated wells drawn, not 2"
-    for drawn_area, drawn_perimeter in wells:
-        if abs(drawn_area / area - 1) > SIZE_TOLERANCE \
-                or abs(drawn_perimeter / perimeter - 1) > SIZE_TOLERANCE:
-            return (f"a well of {drawn_area:g} um^2 and {drawn_perimeter:g} um is drawn, "
-                    f"hamvari_top simulates {area:g} um^2 and {perimeter:g} um")
-    return None
-
-
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
     well = well_size((ROOT / "cells" / "hamvari_top.spice").read_text())
@@ -111,7 +83,10 @@ def main():
         raise SystemExit(f"kit_lvs: {layout} is missing")
 
     deck = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "lvs"
+    # The runner appends to one log in its folder and reads its verdict
+    # from there, so an earlier run's lines would decide this one.
     run_dir = WORK / f"run_{CELL}"
+    shutil.rmtree(run_dir, ignore_errors=True)
     done = subprocess.run([sys.executable, str(deck / "run_lvs.py"),
                            f"--layout={layout}", f"--netlist={netlist}", f"--topcell={CELL}",
                            f"--run_dir={run_dir}", "--run_mode=deep"],
@@ -126,17 +101,7 @@ def main():
         print(f"kit_lvs: {CELL}: no outcome from the kit's LVS (exit {done.returncode}), "
               f"see {WORK / (CELL + '.log')}", file=sys.stderr)
         return 1
-    print(f"kit_lvs: {CELL}: {outcome.group(1).strip()}")
-    circuit = run_dir / f"{CELL}_extracted.cir"
-    if not circuit.exists():
-        print(f"kit_lvs: {CELL}: the kit's deck wrote no {circuit.name}", file=sys.stderr)
-        return 1
-    wells = extracted_wells(circuit.read_text())
-    failure = check_wells(wells, well)
-    if failure:
-        print(f"kit_lvs: {CELL}: {failure}", file=sys.stderr)
-        return 1
-    print(f"kit_lvs: {CELL}: wells of {wells[0][0]:g} um^2 and {wells[0][1]:g} um, as simulated")
+    print(f"kit_lvs: {CELL}: {outcome.group(1).strip().rstrip('.')}, wells of {well[1]:g} um by {well[0]:g} um")
     return 0 if "PASS" in outcome.group(1) else 1
 
 

@@ -42,36 +42,9 @@ def test_reference_has_element_lines_bulks_ties_and_wells():
     assert "CCLS IN G cap_cmim w=42u l=42u" in rows
     assert "DIW2 w2 i2 sub isolbox l=5.9u w=16.47u" in rows
     assert rows[-1] == ".ends hamvari_cascode"
-    assert rows.index("RT1 D1 w1 ptap1") < len(rows) - 1
+    assert rows.index("RT1 D1 w1 ptap1 A=0.9432p P=5.96u") < len(rows) - 1
 
 
 def test_unknown_device_fails():
     with pytest.raises(SystemExit):
         kit_lvs.reference(".subckt c A B\nXQ1 A B npn13G2\n.ends\n", (16.47, 5.9))
-
-
-CIRCUIT = """D$1 \\$13 \\$I8 \\$1 isolbox a=97.173p p=44.74u
-D$2 \\$14 \\$I7 \\$1 isolbox a=97.173p p=44.74u
-R$21 VSS \\$1 ptap1 A=20.1p P=68.2u
-"""
-
-
-def test_drawn_wells_as_simulated():
-    wells = kit_lvs.extracted_wells(CIRCUIT)
-    assert wells == [(97.173, 44.74), (97.173, 44.74)]
-    assert kit_lvs.check_wells(wells, (16.47, 5.9)) is None
-
-
-@pytest.mark.parametrize("well", [(15.0, 5.9), (16.47, 6.5)])
-def test_wells_of_another_size_fail(well):
-    assert "drawn" in kit_lvs.check_wells(kit_lvs.extracted_wells(CIRCUIT), well)
-
-
-def test_missing_well_fails():
-    wells = kit_lvs.extracted_wells(CIRCUIT.splitlines()[0])
-    assert "1 isolated wells" in kit_lvs.check_wells(wells, (16.47, 5.9))
-
-
-def test_garbled_well_line_fails():
-    with pytest.raises(SystemExit):
-        kit_lvs.extracted_wells("D$1 a b c isolbox area=84p")
