@@ -23,7 +23,7 @@ PYTHON_EXE     ?= python3
 KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all gaintable check test kit-lvs signoff layout layout-png core headroom trim crossings model bandwidth plots clean
+.PHONY: all gaintable check test kit-lvs signoff layout layout-png core headroom trim crossings model bandwidth bow-fit plots clean
 
 all: gaintable
 
@@ -77,6 +77,10 @@ headroom: $(VENV)/ready
 # production trim over 20 fixed-seed instances, every corner, into doc/trim.txt
 trim: $(VENV)/ready $(GDS)
 	$(PYTHON) scripts/trim_study.py
+
+# the trim's bow against the part's own curvature, into doc/bow_fit.txt
+bow-fit: $(VENV)/ready $(GDS)
+	$(PYTHON) scripts/bow_fit.py
 
 # short benches at the process and passive crossings, into doc/crossings.txt
 crossings: $(VENV)/ready $(GDS)

@@ -5,7 +5,7 @@
 * MC2 carries the output current of code 0 at 36 uA in, fed into D2 by a
 * bench sink with its gate at the code-0 level.  The capacitance on D2 is
 * read from the AC admittance at 300 MHz, near the output pole, where the
-* deep n-well's feed resistor has let the well float.  The wells are
+* deep n-well's feed PMOS has let the well float.  The wells are
 * instanced as in hamvari_top.
 
 .include cells/hamvari_top.spice

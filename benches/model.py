@@ -129,7 +129,9 @@ def core_lines(name, temp, vdd, vcm, vbn, source, vc=0.0):
                     "VCN VCN 0 'vcm-vc'",
                     source,
                     "XTOP IN OUT G D1C D2C VCP VCN VBN VDD 0 hamvari_core",
-                    ".nodeset v(IN)=0.77 v(G)=0.41 v(D1C)=0.32 v(D2C)=0.36"]
+                    ".nodeset v(IN)=0.77 v(G)=0.41 v(D1C)=0.32 v(D2C)=0.36",
+                    # the deep n-wells, held only by their feeds (nodeset.inc)
+                    ".nodeset v(xtop.dnw1)=1.2 v(xtop.dnw2)=1.2"]
 
 
 def set_vc(vcm, vc):

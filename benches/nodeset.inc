@@ -22,3 +22,10 @@
 * gmin stepping: 1980 iterations against 252 on one at ff.
 .nodeset v(xtop.xref.pull1)='vdd-0.075' v(xtop.xref.pull2)='vdd-0.157' v(xtop.xref.pull3)='vdd-0.248'
 .nodeset v(xtop.xref.pull4)='vdd-0.355' v(xtop.xref.pull5)='vdd-0.494'
+
+* The deep n-wells of the cascodes sit at VDD through their feeds' 58 to
+* 88 kOhm and nothing else; without a guess there the operating point took
+* 529 Newton iterations at tt where it takes 35 with one.  The value is a
+* number, not 'vdd', so that the decks without the core (control_block.inc)
+* ignore it with a warning rather than failing on it.
+.nodeset v(xtop.dnw1)=1.2 v(xtop.dnw2)=1.2

@@ -3,11 +3,11 @@
 * =============================================================================
 * MC1 and MC2 sit each in its own isolated p-well with the bulk on the
 * source, so the source follows the gate with no body effect.  Each deep
-* n-well is fed from VDD through a resistor, so that above about 40 MHz the
-* well junction on D1 and D2 sits in series with the deep n-well's own
-* junction to the substrate.  The wells themselves are instanced one level
-* up at their drawn size, on the ports DNW1 and DNW2, because the layout
-* extraction has no isolbox device.
+* n-well is fed from VDD through a high resistance, so that above about
+* 35 MHz the well junction on D1 and D2 sits in series with the deep
+* n-well's own junction to the substrate.  The wells themselves are
+* instanced one level up at their drawn size, on the ports DNW1 and DNW2,
+* because the layout extraction has no isolbox device.
 
 .subckt hamvari_cascode IN OUT D1 D2 G VCP VCN VBN DNW1 DNW2 VDD VSS
 
@@ -15,13 +15,13 @@
 XMC1  IN  VCN D1 D1 sg13_lv_nmos w=50u l=0.2u ng=4 as=13.25p ad=9.5p ps=77.12u pd=51.52u  ; 0.75 uA/um at 38 uA; 12.5 um fingers, whose threshold the VDS0 law carries
 XMC2  OUT VCP D2 D2 sg13_lv_nmos w=50u l=0.2u ng=4 as=13.25p ad=9.5p ps=77.12u pd=51.52u  ; equal to MC1, L 0.2 against DIBL from OUT
 
-* deep n-well feeds, 54 kOhm each
-XRW1A VDD  nw1a VSS rppd w=0.5u l=34u b=0  ; the wells' 80 fF float above about 40 MHz
-XRW1B nw1a nw1b VSS rppd w=0.5u l=34u b=0
-XRW1C nw1b DNW1 VSS rppd w=0.5u l=34u b=0
-XRW2A VDD  nw2a VSS rppd w=0.5u l=34u b=0
-XRW2B nw2a nw2b VSS rppd w=0.5u l=34u b=0
-XRW2C nw2b DNW2 VSS rppd w=0.5u l=34u b=0
+* deep n-well feeds
+* Each deep n-well is held at VDD by a PMOS that is always on, rather than
+* by rppd segments: with their bodies at VDD over the substrate the rppd
+* model left its voltage range and the operating point of some mismatch
+* samples failed.
+XPW1  DNW1 VSS VDD VDD sg13_lv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 58 to 88 kOhm over the corners, the wells' 80 fF float above 35 MHz
+XPW2  DNW2 VSS VDD VDD sg13_lv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input-loop compensation
 * CD1 sets the second pole of the input loop at D1.  170 fF gives about

@@ -652,17 +652,29 @@ which serves both the transistors and the behavioural model.
    up, and load it.  The target sits 0.3 dB above 13 dB, because the
    trimmed range falls by up to 1 dB from 27 C to -40 C at slow process.
 3. Measure again and correct TS with the part's own range per code.
-4. Solve TC so that code 16 of the line through codes 0 and 31, plus the
-   law's bow of 0.13 dB, sits at 0 dB, load it, measure, and correct TC
-   with the part's own step.
+4. Solve TC so that code 16 of the line through codes 0 and 31, plus a
+   first-pass bow of 0.13 dB, sits at 0 dB, load it (TC = 9 where this
+   leaves TC at 8) and measure.
+5. Take the bow from the part's own curvature: the range's change between
+   TC = 8 and the loaded TC, over the chord's shift at code 16, gives a
+   bow of 0.22 dB less 0.64 times that ratio.  Correct TC with the part's
+   own step and this bow.
 
-The procedure takes four measurements at most.  A code outside 0 to 15 is
-clamped and reported.  The trim codes that the 20 fixed-seed mismatch
-instances of ``make trim`` took (``doc/trim.txt``, commit d429e13, drawn
-cells extracted) spread from 3 to 11 for TS and from 1 to 11 for TC, and
-none was clamped.  The histograms below come from the behavioural model's
-10,000 trimmed mismatch draws a corner (``make model`` on commit 8f01918,
-``doc/model_records.txt``).
+The procedure takes four measurements at most.  The bow's line was fitted
+by ``make bow-fit`` (``doc/bow_fit.txt``) to the nominal part and twelve
+mismatch samples of a draw of their own at each corner, a draw that no
+sign-off row uses, at 27 C and 1.2 V with the drawn cells extracted.
+There it predicts the bow within 0.043 dB rms, where the fixed 0.13 dB of
+the earlier procedure was 0.10 dB high at ff and 0.10 dB low at ss.
+
+A code outside 0 to 15 is clamped and reported.  The trim codes that the
+20 fixed-seed mismatch instances of ``make trim`` took (``doc/trim.txt``,
+commit d429e13, drawn cells extracted, with the fixed bow) spread from 3
+to 11 for TS and from 1 to 11 for TC, and none was clamped.  The
+histograms below come from the behavioural model's 10,000 trimmed
+mismatch draws a corner (``make model`` on commit 8f01918,
+``doc/model_records.txt``, also with the fixed bow).  Neither record has
+been run again since the bow was taken from the curvature.
 
 .. image:: trim_histogram.png
 

@@ -157,9 +157,12 @@ point of a scratch run of the top level at tt and -40 C.
      - four measurements of codes 0 and 31 at most: TS from the nominal
        step, TS again from the step the part showed, TC from the
        nominal step, TC again from the step the part showed.  The target
-       is 13.3 dB at 27 C and 1.2 V, and the chord through codes 0 and 31
-       is aimed 0.13 dB below 0 dB, the law's bow at code 16 at tt, less
-       0.025 dB for each TC code above 8.  The last TS code is rounded
+       is 13.3 dB at 27 C and 1.2 V.  The first TC aims the chord through
+       codes 0 and 31 0.13 dB below 0 dB, the law's bow at code 16 at tt;
+       the second takes the bow from the part's curvature, 0.22 dB less
+       0.64 times the range's change over the chord's shift between
+       TC = 8 and the first TC (``make bow-fit``), less 0.025 dB for
+       each TC code above 8.  The last TS code is rounded
        up, unless the lower code falls short of the target by less than
        a tenth of a code (0.03 dB), so no part leaves the trim half a
        code (0.17 dB) below it.  The
@@ -171,9 +174,9 @@ point of a scratch run of the top level at tt and -40 C.
      - none on D1, D2
      - the kit's isolbox at its drawn size, 5.90 um by 16.47 um, on D1
        and on D2, instanced in ``hamvari_top`` because the extraction
-       has no isolbox device.  Each deep n-well is fed from VDD through
-       54 kOhm, so the well's junction floats above about 40 MHz
-       (section 9).
+       has no isolbox device.  Each deep n-well is held at VDD by an
+       always-on PMOS of 58 to 88 kOhm, so the well's junction floats
+       above about 35 MHz (section 9).
    * - centre trim
      - ICONST less a PTAT share
      - half of 1.44 Ic less 0.64 Ip into each of the 16 cells, 0.45,
@@ -342,8 +345,8 @@ was checked with the bench named.
        D2, whose capacitance sets the output pole at the low codes and
        the input loop's second pole.
      - A 5.90 um by 16.47 um box drawn around the four fingers, the
-       deep n-wells fed through 54 kOhm, and the sink and RLS of
-       section 9.
+       deep n-wells fed through a high resistance, and the sink and RLS
+       of section 9.
    * - With MC1 and MC2 as eight fingers of 6.25 um (a smaller well),
        code 16 read -0.332 dB at ff, 1.08 V and -40 C, and ``make
        headroom`` put M1 at 20.8 mV of VDS at code 31 with TC = 15 at
@@ -357,6 +360,45 @@ was checked with the bench named.
      - Four fingers of 12.5 um, as before, in a taller well.  Code 16
        then read -0.160 dB at that point (``signoff sim`` of
        ``code16`` on the schematic).
+   * - With each deep n-well fed from VDD through three rppd segments,
+       the operating point of a mismatch sample at tt (sample 4, code 0
+       of the trim's first measurement) failed after gmin and source
+       stepping, and 9 runs of the clean-clone CI run of commit 897fa8b
+       gave no value.
+     - The rppd model warns that the voltage from the resistor body to
+       its substrate terminal exceeds its range at VDD, and the chain
+       left the deep n-well nodes singular during Newton's iterations.
+       The same deck converged with ideal resistors in the chain or with
+       the segments' substrate terminal on VDD (scratch copies).
+     - Each deep n-well is held by an always-on PMOS (58 to 88 kOhm).
+   * - With the cascode drawn and the two-unit sink, code 16 read
+       -0.311 dB on mismatch sample 5 and -0.316 dB on the part with the
+       planted M1/M2 offset at ff, 1.08 V and -40 C (clean-clone CI run
+       of commit 897fa8b).  A PTAT skew of two half units in place of
+       three read -0.303 dB on the offset part (``signoff sim`` of
+       ``code16_offset`` on a scratch copy).
+     - The trim aimed with a fixed bow of 0.13 dB, but the bow follows
+       the process: over the nominal part and 12 samples of a draw of
+       their own at 27 C and 1.2 V it averaged 0.03 dB at ff and
+       0.23 dB at ss (``make bow-fit``), so every ff part left the trim
+       about 0.1 dB low.  The offset part's TC of 9 moved its bow to
+       -0.07 dB, and it read -0.170 dB at 27 C and 1.2 V.
+     - The trim takes the bow from the part's own curvature, the range's
+       change between its two TC codes over the chord's shift
+       (datasheet, section 5).  The same points then read -0.236 and
+       -0.148 dB (``signoff sim`` of ``code16`` and ``code16_offset``
+       at ff and ss on the working tree, cascode extracted).
+   * - The clean-clone CI run of commit 897fa8b took 3623 s, and a
+       ``code16`` run at tt, 27 C and 1.2 V took 49 s against 12 s on
+       commit 4f2c081 (``signoff sim`` on each tree, one core, the same
+       hour).
+     - Each operating point took 529 Newton iterations and dynamic gmin
+       stepping in the trim's session, against 32 before (``rusage`` of
+       a scratch copy of the deck).  The deep n-wells, new nodes held
+       only by their feeds' 58 to 88 kOhm, started from 0 V.
+     - ``nodeset.inc`` and the model bench's core decks start both deep
+       n-wells at 1.2 V.  The same point then took 35 iterations, and
+       the ``code16`` run 15 s with the same figure.
    * - ``make kit-lvs`` passed with wells and ties of the wrong size in
        the reference, and failed on a fresh clone with the right ones.
      - The kit's LVS runner appends every run to one log in its run
@@ -404,8 +446,9 @@ The cascode cell is drawn by ``layout/hamvari_cascode.py`` (section 9).
 MC1 and MC2 are drawn by one function at two translations, each in its
 own isolbox with a p+ tie along its lower edge that is wired to the
 device's source, so the well is the bulk.  The sink sits mirrored about
-G between the wells, CD1 beside MC1, and the seventeen resistor segments
-(RLS and both wells' feeds) in one column beside CLS.  IN and OUT leave
+G between the wells, CD1 beside MC1, the eleven RLS segments in one
+column beside CLS, and the feed PMOS XPW1 and XPW2 in one n-well left of
+CD1.  IN and OUT leave
 their drain risers over the same 3.09 um of Metal3.  The traps met while
 drawing it are listed below.
 
@@ -426,11 +469,11 @@ finger of MC1 and MC2 comes out with its bulk on D1 or D2, and signoff's
 LVS matches the cell with the wells left out of both sides.  The wells
 are instanced one level up at the drawn size (``hamvari_wells`` in
 ``cells/hamvari_top.spice``), on D1, D2 and the ports DNW1 and DNW2 that
-the cell's feed resistors reach.  ``make kit-lvs`` runs the kit's own
+the feed PMOS devices drive.  ``make kit-lvs`` runs the kit's own
 KLayout LVS on the cell, whose deck extracts the isolboxes, against the
 schematic with the two wells added at the size that ``hamvari_top``
 simulates, and the deck compares their area and perimeter.  That
-deck also extracts every p+ tie as a device and never joins the nBuLay
+deck also extracts every p+ and n+ tie as a device and never joins the nBuLay
 tub to the n-well ring, so the reference carries the ties and each tub
 on a net of its own, and the connection of DNW1 and DNW2 to the tubs is
 checked by neither LVS.  The reference and the DAC's bias chain
@@ -1006,19 +1049,23 @@ cost 11 MHz at code 0 on D2 and 10 MHz on G or IN, 5 MHz on OUT, and
 10 fF on D1 gained 4.5 MHz, because D1's capacitance sets the input
 loop's peaking.
 
-The schematic's wells understated D2.  The kit's isolbox at 9 um by
-12.5 um carried about 83 fF of junction at zero bias on each of D1 and D2,
-and the well that the deck accepts around MC2's four 12.5 um fingers is
-longer still.  Four changes give the figures of the table.
+The schematic's wells were not the drawable ones.  The kit's isolbox at
+9 um by 12.5 um left a p-well of 6.9 um by 10.4 um inside its ring, too
+short for a 12.5 um finger, and carried about 84 fF of junction at zero
+bias on each of D1 and D2.  Four changes give the figures of the table.
 
-* MC1 and MC2 drawn as four fingers of 12.5 um, each in a well of
-  5.90 um by 16.47 um (the PCell's outer size, 54.6 um^2 of p-well
-  inside) with every active area 0.59 um from the well edge (rule
-  nmosi.b).
-* Each deep n-well fed from VDD through three rppd segments (54 kOhm),
-  so that above about 40 MHz the p-well's junction sits in series with
-  the deep n-well's smaller junction to the substrate.  ``cascode.sp``
-  reads 92 fF on D2 at 10 MHz and 67 fF at 300 MHz on the extraction at
+* The wells drawn at 5.90 um by 16.47 um (the PCell's outer size), the
+  smallest box that holds MC1's or MC2's four 12.5 um fingers, the gate
+  bar and the tie with every active area 0.59 um from the well edge
+  (rule nmosi.b).  The p-well inside is 3.8 um by 14.37 um, 54.6 um^2
+  against 71.8 um^2, so the junction at zero bias falls from 84 to
+  69 fF on each of D1 and D2, and the deep n-well's own junction to the
+  substrate is about 33 fF.
+* Each deep n-well held at VDD by an always-on PMOS (w = 1 um,
+  l = 5 um, 58 to 88 kOhm over the corners), so that above about 35 MHz
+  the p-well's junction sits in series with the deep n-well's smaller
+  junction to the substrate.  ``cascode.sp``
+  reads 97 fF on D2 at 10 MHz and 69 fF at 300 MHz on the extraction at
   tt (the cell, its wiring and MC2's well, with MC2 at code 0's current).
 * The level-shift sink cut from five and a half PTAT units to two, and
   RLS lengthened from four to eleven segments (34 um each) for the same
@@ -1052,7 +1099,7 @@ extracted deck, by taking it out again, in the table below.
      - 428.0
      - 441.2
      - 0.36
-   * - the wells' feed resistors (both deep n-wells on VDD)
+   * - the wells' feeds (both deep n-wells on VDD)
      - 412.3
      - 441.2
      - 0.87
@@ -1061,7 +1108,7 @@ extracted deck, by taking it out again, in the table below.
      - 464.9
      - 0.71
 
-MC2's well costs 24 MHz at code 0, and the feed resistors give back
+MC2's well costs 24 MHz at code 0, and the feeds give back
 20 MHz of what a well tied to VDD would cost.  CLS's Metal5 plate puts
 18.1 fF on G (a scratch extraction of CLS alone read 18.1 fF from the
 bottom plate and 6.2 fF from the top plate to the substrate) and costs

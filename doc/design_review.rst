@@ -334,7 +334,7 @@ column come from ``signoff sim`` runs with the cascode cell extracted
      - serious
      - The cell is drawn first, and the bandwidth is designed on its
        extraction: wells drawn at the size that four 12.5 um fingers
-       need, the deep n-wells fed through 54 kOhm, a two-unit sink with an eleven-segment
+       need, the deep n-wells held at VDD by always-on PMOS feeds, a two-unit sink with an eleven-segment
        RLS that leaves M1 11% more current, and CD1 at 170 fF.  The
        lowest of five codes reads 431.8 MHz at 36 uA and 491.4 MHz at
        42 uA.

@@ -15,6 +15,15 @@ from kit import LAYERS, ROOT  # noqa: E402
 CELL = "hamvari_cascode"
 
 # -----------------------------------------------------------------------------
+# Level shift and sink, as in the schematic
+# -----------------------------------------------------------------------------
+
+RLS_SEGMENTS = 11            # rppd w = 0.5 um, IN to G in series
+RLS_LENGTH   = 34.0          # um
+SINK_UNITS   = 2             # nmos w = 2 um, l = 2 um
+SINK_HALF    = False         # one more at w = 1 um
+
+# -----------------------------------------------------------------------------
 # Layers
 # -----------------------------------------------------------------------------
 
@@ -80,10 +89,11 @@ RING_Y     = WELL_Y / 2
 # -----------------------------------------------------------------------------
 # Floorplan (um)
 # -----------------------------------------------------------------------------
-# The bottom band holds the VSS rail, CD1, MC1, the sink with G and MC2.  A
-# channel above it carries VCN, VCP, IN, OUT and the DNW2 feed.  The resistor
-# column and CLS sit above the channel.  The wells' nBuLay must keep 3.2 um
-# apart (NBL.c), and the sink between them sets the gap.
+# The bottom band holds the VSS rail, the deep n-well feeds XPW1 and XPW2,
+# CD1, MC1, the sink with G and MC2.  A channel above it carries VCN, VCP,
+# IN, OUT and the DNW2 feed.  The resistor column and CLS sit above the
+# channel.  The wells' nBuLay must keep 3.2 um apart (NBL.c), and the sink
+# between them sets the gap.
 
 RAIL_Y     = (0.20, 0.80)
 TILE_Y     = RAIL_Y[1] + 0.50 + RING          # well origin
@@ -92,9 +102,8 @@ PITCH      = BOX_L + GAP
 
 SLOT_X0    = 0.40
 SLOT_PITCH = 1.40
-SLOTS      = 17
 CLS_SIDE   = 43.20                            # Metal5 plate
-CLS_X      = SLOT_X0 + (SLOTS - 1) * SLOT_PITCH + 0.70 + 1.20
+CLS_X      = SLOT_X0 + (RLS_SEGMENTS - 1) * SLOT_PITCH + 0.70 + 1.20
 RIGHT      = CLS_X + CLS_SIDE
 
 TILE_X2    = RIGHT - 1.0 - RING - WELL_X
@@ -118,16 +127,41 @@ CD1_Y      = RAIL_Y[1]
 CD1_TAP_X  = CD1_X + CD1_SIDE + 0.67
 CD1_TAP_Y  = CD1_Y + 2.50
 
-SINK       = 2.68                             # PCell Activ of MLS1 and MLS2
+SINK       = 2.68                             # PCell Activ of a sink unit
 GAP_LEFT   = TILE_X1 + WELL_X + RING
 GAP_MID    = GAP_LEFT + GAP / 2
 SINK_Y     = 1.50
-SINK_TOP   = SINK_Y + 2.0
+SINK_PITCH = 3.20                             # row to row, two units a row
 
-# Resistor column from the left: RW1C, RW1B, RW1A, RW2A, RW2B, RW2C, then
-# RLS11 down to RLS1 next to CLS.  Slot pairs below are joined at that end.
-TOP_LINKS    = [(0, 1), (2, 3), (4, 5)] + [(k, k + 1) for k in range(6, 16, 2)]
-BOTTOM_LINKS = [(1, 2), (3, 4)] + [(k, k + 1) for k in range(7, 16, 2)]
+# The feeds sit left of CD1, mirrored about their joined sources, with
+# XPW2's drain on the outer left and XPW1's on the right towards MC1.
+FEED       = {"w": "1u", "l": "5u", "ng": "1"}
+FEED_L     = 5.0
+FEED_SHIFT = 0.35                             # axis to a source's Activ, for pSD.b
+FEED_SPAN  = FEED_SHIFT + 5.68                # axis to a drain's Activ
+FEED_AXIS  = CD1_X - 1.50 - 0.60 - FEED_SPAN
+FEED_Y     = RAIL_Y[1] + 1.20
+FEED_DRAIN = FEED_SHIFT + 5.53                # axis to a drain strip
+# The ntap1 PCell draws its own nBuLay, 0.24 um round the Activ, so the tie
+# is 1 um tall for NBL.a and keeps 0.8 um from the drains for NBL.f.
+FEED_TIE_Y = FEED_Y + 1.0 + 0.80
+FEED_TIE_H = 1.00
+FEED_WELL  = (FEED_AXIS - FEED_SPAN - 0.60, RAIL_Y[1] + 0.50,
+              FEED_AXIS + FEED_SPAN + 0.60, FEED_TIE_Y + FEED_TIE_H + 0.40)
+
+# Resistor column from the left: RLS with the highest number at slot 0 down
+# to RLS1 next to CLS, whose top is IN.  Neighbours are joined at the bottom
+# and the top in turn from the IN end, and G is the free end of slot 0.
+COLUMN_TOP = COLUMN_Y + RLS_LENGTH + 0.28     # Metal1 head centres
+COLUMN_BOT = COLUMN_Y - 0.28
+LAST       = RLS_SEGMENTS - 1
+LINKS      = [(slot, slot + 1, "bottom" if (LAST - slot) % 2 else "top") for slot in range(LAST)]
+G_END      = "bottom" if LAST % 2 == 0 else "top"
+
+# fit of the counts
+SINK_ROWS  = (SINK_UNITS + SINK_HALF + 1) // 2
+if FEED_WELL[0] < 0.0 or COLUMN_TOP + 0.5 > TOP or SINK_Y + SINK_ROWS * SINK_PITCH > TILE_TOP:
+    raise RuntimeError("the feeds, the resistor column or the sink no longer fit the floorplan")
 
 if db.Library.library_by_name("SG13_dev") is None:
     raise RuntimeError("no SG13_dev library: run under klayout -zz with KLAYOUT_PATH set")
@@ -188,8 +222,9 @@ def pin(name, metal, x1, y1, x2, y2):
     top.shapes(layer[metal + ".text"]).insert(text)
 
 
-def gate_contact(x, length, edge, side):
-    """Poly head with one row of contacts beyond the channel end at edge."""
+def gate_contact(x, length, edge, side, inset=0.02):
+    """Poly head with one row of contacts beyond the channel end at edge,
+    its Metal1 inset from the poly ends."""
     x1, x2 = x + 0.34, x + 0.34 + length
     count = int((length - 0.14 + 0.18 + 1e-6) / 0.34)
     start = x1 + (length - count * 0.16 - (count - 1) * 0.18) / 2
@@ -198,7 +233,7 @@ def gate_contact(x, length, edge, side):
     for i in range(count):
         cx = start + i * 0.34
         rect("Cont", cx, min(near, far), cx + 0.16, max(near, far))
-    rect("Metal1", x1 + 0.02, edge + side * 0.2, x2 - 0.02, edge + side * 0.46)
+    rect("Metal1", x1 + inset, edge + side * 0.2, x2 - inset, edge + side * 0.46)
 
 
 # -----------------------------------------------------------------------------
@@ -277,27 +312,39 @@ top_via(in_x, IO_Y)
 rect("TopMetal1", in_x - TOP_PAD / 2, IO_Y, in_x + TOP_PAD / 2, CLS_Y + 1.5)
 
 # -----------------------------------------------------------------------------
-# Sink MLS1 and MLS2, mirrored about G
+# Sink, two units a row mirrored about G
 # -----------------------------------------------------------------------------
+# A half unit keeps its top in line with the full ones so that the gate
+# heads of a row meet.  The heads' Metal1 stops 0.18 um short of the source
+# strips, which run on down to the rail past the rows below.
 
+sink = [2.0] * SINK_UNITS + [1.0] * SINK_HALF
 sink_left = GAP_MID - 0.27 - SINK
 sink_right = GAP_MID + 0.27 + SINK
-place("nmos", sink_left, SINK_Y, w="2u", l="2u", ng="1")
-place("nmos", sink_right, SINK_Y, mirrored=True, w="2u", l="2u", ng="1")
-gate_contact(sink_left, 2.0, SINK_TOP, +1)
-gate_contact(sink_right - SINK, 2.0, SINK_TOP, +1)
+vbn_x = sink_left + 0.34 + 1.0
 
-# sources to the rail, drains to G
-for x in (sink_left + 0.07, sink_right - 0.23):
-    rect("Metal1", x, RAIL_Y[1] - 0.1, x + 0.16, SINK_Y + 0.1)
-rect("Metal1", sink_left + 2.45, SINK_Y + 0.855, sink_right - 2.45, SINK_Y + 1.145)
-stack(GAP_MID, SINK_Y + 1.0, 0, 2)
+for first in range(0, len(sink), 2):
+    row = sink[first:first + 2]
+    row_top = SINK_Y + first // 2 * SINK_PITCH + 2.0
+    for side, width in enumerate(row):
+        x, source_x = (sink_left, sink_left + 0.07) if side == 0 else (sink_right, sink_right - 0.23)
+        place("nmos", x, row_top - width, mirrored=side == 1, w=f"{width:g}u", l="2u", ng="1")
+        gate_contact(x if side == 0 else x - SINK, 2.0, row_top, +1, inset=0.07)
+        rect("Metal1", source_x, RAIL_Y[1] - 0.1, source_x + 0.16, row_top - width + 0.1)
 
-# VBN bar over both heads, out to the bottom edge
-vbn_x = GAP_LEFT + 0.35
-rect("Metal1", vbn_x - 0.145, SINK_TOP + 0.20, sink_right - 0.36, SINK_TOP + 0.46)
-square("Via1", vbn_x, SINK_TOP + 0.33, VIA)
-vline("Metal2", vbn_x, 0.0, SINK_TOP + 0.475, 0.29)
+    # drains to G
+    drain_y = row_top - min(row) / 2
+    drain_end = sink_right - 2.45 if len(row) == 2 else GAP_MID
+    rect("Metal1", sink_left + 2.45, drain_y - 0.145, drain_end, drain_y + 0.145)
+    stack(GAP_MID, drain_y, 0, 2)
+
+    # VBN bar over the heads
+    if len(row) == 2:
+        rect("Metal1", sink_left + 0.41, row_top + 0.20, sink_right - 0.41, row_top + 0.46)
+    square("Via1", vbn_x, row_top + 0.33, VIA)
+
+# VBN out to the bottom edge
+vline("Metal2", vbn_x, 0.0, row_top + 0.475, 0.29)
 pin("VBN", "Metal2", vbn_x - 0.145, 0.0, vbn_x + 0.145, 0.4)
 
 # G from the CLS plate down through the gap to the sink and the bottom edge
@@ -329,10 +376,52 @@ rect("Metal1", CD1_X + 0.15, RAIL_Y[1] - 0.1, CD1_X + 0.45, CD1_Y + 0.3)
 # VSS rail
 # -----------------------------------------------------------------------------
 
-rail_x1, rail_x2 = CD1_X, RIGHT - 0.4
+rail_x1, rail_x2 = FEED_WELL[0], RIGHT - 0.4
 place("ptap1", rail_x1, RAIL_Y[0], w=f"{rail_x2 - rail_x1:.2f}u", l=f"{RAIL_Y[1] - RAIL_Y[0]:.2f}u")
 rect("Metal1", rail_x1 + 0.03, RAIL_Y[0] + 0.03, rail_x2 - 0.03, RAIL_Y[1] - 0.03)
 pin("VSS", "Metal1", rail_x1 + 0.1, RAIL_Y[0] + 0.1, rail_x1 + 1.0, RAIL_Y[1] - 0.1)
+
+# -----------------------------------------------------------------------------
+# Deep n-well feeds XPW1 and XPW2
+# -----------------------------------------------------------------------------
+
+pw2_x, pw1_x = FEED_AXIS - FEED_SHIFT, FEED_AXIS + FEED_SHIFT
+place("pmos", pw2_x, FEED_Y, mirrored=True, **FEED)
+place("pmos", pw1_x, FEED_Y, **FEED)
+rect("NWell", *FEED_WELL)
+
+# VDD tie above both
+tie_x1, tie_x2 = FEED_AXIS - FEED_SPAN, FEED_AXIS + FEED_SPAN
+place("ntap1", tie_x1, FEED_TIE_Y, w=f"{tie_x2 - tie_x1:.2f}u", l=f"{FEED_TIE_H:.2f}u")
+rect("Metal1", tie_x1 + 0.03, FEED_TIE_Y + 0.03, tie_x2 - 0.03, FEED_TIE_Y + FEED_TIE_H - 0.03)
+
+# sources joined on the axis and up to the tie
+source_x = FEED_SHIFT + 0.23
+rect("Metal1", FEED_AXIS - source_x, FEED_Y + 0.30, FEED_AXIS + source_x, FEED_TIE_Y + FEED_TIE_H / 2)
+
+# gates on one bar, down to the rail
+gate_contact(pw2_x - 5.68, FEED_L, FEED_Y, -1)
+gate_contact(pw1_x, FEED_L, FEED_Y, -1)
+rect("Metal1", pw2_x - 5.32, FEED_Y - 0.46, pw1_x + 5.32, FEED_Y - 0.20)
+vline("Metal1", FEED_AXIS, RAIL_Y[1] - 0.1, FEED_Y - 0.3)
+
+# VDD out to the left edge
+vdd_x, vdd_y = tie_x1 + 0.5, FEED_TIE_Y + FEED_TIE_H / 2
+square("Via1", vdd_x, vdd_y, VIA)
+hline("Metal2", 0.0, vdd_x + 0.15, vdd_y)
+pin("VDD", "Metal2", 0.0, vdd_y - WIRE / 2, 0.4, vdd_y + WIRE / 2)
+
+# Drains to the rings.  DNW1 runs under CD1 rather than in the channel,
+# because side by side the two feeds coupled 6 fF.
+for x, tile_x, y_track, name in ((FEED_AXIS + FEED_DRAIN, mc1, TILE_Y + RING_Y, "DNW1"),
+                                 (FEED_AXIS - FEED_DRAIN, mc2, DNW_Y, "DNW2")):
+    y = FEED_Y + 0.5
+    stack(x, y, 0, 3)
+    vline("Metal4", x, y - 0.25, y_track + WIRE / 2)
+    ring_x, ring_y = tile_x + RING_X, TILE_Y + RING_Y
+    vline("Metal4", ring_x, ring_y - 0.25, y_track + WIRE / 2)
+    hline("Metal4", x - WIRE / 2, ring_x + WIRE / 2, y_track)
+    pin(name, "Metal4", x + 1.0, y_track - WIRE / 2, x + 1.4, y_track + WIRE / 2)
 
 # -----------------------------------------------------------------------------
 # CLS
@@ -356,44 +445,28 @@ def slot_x(slot):
 
 def head(slot, end):
     """Centre of the Metal1 head at the top or bottom of a segment."""
-    return slot_x(slot) + 0.25, COLUMN_Y + (34.28 if end == "top" else -0.28)
+    return slot_x(slot) + 0.25, COLUMN_TOP if end == "top" else COLUMN_BOT
 
 
-for slot in range(SLOTS):
-    place("rppd", slot_x(slot), COLUMN_Y, w="0.5u", l="34u", b="0")
-for links, end in ((TOP_LINKS, "top"), (BOTTOM_LINKS, "bottom")):
-    for a, b in links:
-        _, y = head(a, end)
-        rect("Metal1", slot_x(a) + 0.02, y - 0.15, slot_x(b) + 0.48, y + 0.15)
+for slot in range(RLS_SEGMENTS):
+    place("rppd", slot_x(slot), COLUMN_Y, w="0.5u", l=f"{RLS_LENGTH:g}u", b="0")
+for a, b, end in LINKS:
+    _, y = head(a, end)
+    rect("Metal1", slot_x(a) + 0.02, y - 0.15, slot_x(b) + 0.48, y + 0.15)
 
 # IN at the top of RLS1, through a TopMetal1 tab from CLS
-x, y = head(16, "top")
+x, y = head(LAST, "top")
 stack(x, y, 0, 4)
 top_via(x, y)
 rect("TopMetal1", x, y - TOP_PAD / 2, CLS_X + 1.5, y + TOP_PAD / 2)
 
-# G at the bottom of RLS11, on Metal5 into the CLS plate
-x, y = head(6, "bottom")
+# G at the free end of slot 0, on Metal5 into the CLS plate.  From a top
+# end the line drops 1 um to pass below IN's Metal5 island.
+x, y = head(0, G_END)
 stack(x, y, 0, 4)
-hline("Metal5", x - 0.15, CLS_X + 0.6, y)
-
-# VDD at the tops of RW1A and RW2A, out to the left edge
-x, y = head(2, "top")
-stack(x, y, 0, 1)
-hline("Metal2", 0.0, x + 0.15, y)
-pin("VDD", "Metal2", 0.0, y - WIRE / 2, 0.4, y + WIRE / 2)
-
-# Deep n-well feeds from the bottoms of RW1C and RW2C to the rings.  DNW1
-# runs under CD1 rather than in the channel, because side by side the two
-# feeds coupled 6 fF.
-for slot, tile_x, y_track, name in ((0, mc1, TILE_Y + RING_Y, "DNW1"), (5, mc2, DNW_Y, "DNW2")):
-    x, y = head(slot, "bottom")
-    stack(x, y, 0, 3)
-    vline("Metal4", x, y_track - WIRE / 2, y + 0.25)
-    ring_x, ring_y = tile_x + RING_X, TILE_Y + RING_Y
-    vline("Metal4", ring_x, ring_y - 0.25, y_track + WIRE / 2)
-    hline("Metal4", x - WIRE / 2, ring_x + WIRE / 2, y_track)
-    pin(name, "Metal4", x + 1.0, y_track - WIRE / 2, x + 1.4, y_track + WIRE / 2)
+g_y = y if G_END == "bottom" else y - 1.0
+vline("Metal5", x, g_y, y)
+hline("Metal5", x - 0.15, CLS_X + 0.6, g_y)
 
 # -----------------------------------------------------------------------------
 # Output

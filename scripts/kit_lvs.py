@@ -6,10 +6,11 @@
 # hamvari_cascode matches the cascodes and their bulks but never sees the
 # isolated wells.  The kit's own KLayout deck extracts them, and this run
 # compares the layout with the schematic plus the two wells at the drawn
-# size.  The deck also extracts every p+ tie as a ptap1 device between its
-# metal and the well under it, and leaves the nBuLay tub on a net of its
-# own (it never joins the tub to the n-well ring), so the reference carries
-# the ties and puts each tub on a net of its own too.  The connection of
+# size.  The deck also extracts every p+ and n+ tie as a ptap1 or ntap1
+# device between its metal and the well under it, and leaves the nBuLay
+# tub on a net of its own (it never joins the tub to the n-well ring), so
+# the reference carries the ties and puts each tub on a net of its own
+# too.  The connection of
 # DNW1 and DNW2 to the tubs is therefore not compared.  The wells of the
 # reference take their size from hamvari_top, so the deck's comparison of
 # their area and perimeter holds the drawn wells to the simulated ones.
@@ -25,18 +26,21 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL = "hamvari_cascode"
 WORK = ROOT / "build" / "kit_lvs"
 
-# drawn ties: the VSS rail (33.5 um by 0.6 um) and each well's tie
-# (2.62 um by 0.36 um)
+# drawn ties: the VSS rail (48.26 um by 0.6 um), each well's tie
+# (2.62 um by 0.36 um) and the n-well tie of XPW1 and XPW2 (12.06 um by
+# 1 um), whose well is a net of its own in the deck
 TIES = [
-    "RT0 VSS sub ptap1 A=20.1p P=68.2u",
+    "RT0 VSS sub ptap1 A=28.956p P=97.72u",
     "RT1 D1 w1 ptap1 A=0.9432p P=5.96u",
     "RT2 D2 w2 ptap1 A=0.9432p P=5.96u",
+    "RT3 VDD nw ntap1 A=12.06p P=26.12u",
 ]
 
 # bulk of each device in the deck's nets: the cascodes in their wells,
-# the sink and the resistors on the substrate
-BULK = {"XMC1": "w1", "XMC2": "w2"}
-PREFIX = {"sg13_lv_nmos": "M", "rppd": "R", "cap_cmim": "C"}
+# the feed PMOS in their n-well, the sink and the resistors on the
+# substrate
+BULK = {"XMC1": "w1", "XMC2": "w2", "XPW1": "nw", "XPW2": "nw"}
+PREFIX = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rppd": "R", "cap_cmim": "C"}
 
 
 def well_size(top):
@@ -64,7 +68,7 @@ def reference(schematic, well):
             model = next((m for m in PREFIX if m in words), None)
             if model is None:
                 raise SystemExit(f"kit_lvs: no element form for '{row}'")
-            if model == "sg13_lv_nmos":
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
                 words[4] = BULK.get(words[0], "sub")
             elif model == "rppd":
                 words[3] = "sub"

@@ -118,15 +118,25 @@ def test_model_trim_centres_a_known_part():
     law = model.Law(model.Dac.fit(dac), model.Core.fit(core_results(alpha=1.5)))
     codes = model.model_trim(law)
 
-    span, _, centre = law.figures(codes.ts, codes.tc)
+    span, _, _ = law.figures(codes.ts, codes.tc)
     one_ts = law.figures(8, 8)[0] / trim.TS_SPAN
     assert trim.TARGET_RANGE - 0.1 * one_ts <= span < trim.TARGET_RANGE + one_ts
 
-    # a straight law puts code 16 on the chord, which the trim aims below
-    # 0 dB by the bow it expects
+    # the trim aims the chord below 0 dB by the bow it predicts from the
+    # range's change between its measurements at TC = 8 and at its probe
+    calls = []
+
+    def measure(ts, tc):
+        calls.append((ts, tc))
+        return tuple(law.gains(ts, tc, codes=(0, 31)))
+    assert trim.procedure(measure) == codes
+    (ts, probe) = calls[-1]
+    bow, _ = trim.bow_from_curve(tuple(law.gains(ts, 8, codes=(0, 31))),
+                                 tuple(law.gains(ts, probe, codes=(0, 31))), probe)
     one_tc = law.gains(codes.ts, 9)[16] - law.gains(codes.ts, 8)[16]
-    aim = -trim.BOW_DB + trim.BOW_PER_TC * (codes.tc - 8)
-    assert abs(centre - aim) <= 0.6 * one_tc
+    chord16 = trim.line16(*law.gains(codes.ts, codes.tc, codes=(0, 31)))
+    aim = -bow + trim.BOW_PER_TC * (codes.tc - 8)
+    assert abs(chord16 - aim) <= 0.6 * one_tc
 
 
 # ----------------------------------------------------------------------

@@ -291,10 +291,13 @@ def test_procedure_measures_in_order_and_corrects_both_codes():
     ts, _, _ = trim.refine_ts(first.ts, part.range(8), part.range(first.ts))
     assert ts != first.ts
     centre = trim.solve(*part.measure(ts), bow_db=trim.BOW_DB, bow_per_tc=trim.BOW_PER_TC)
+    assert centre.tc != 8
     assert measure.calls == [(8, 8), (first.ts, 8), (ts, 8), (ts, centre.tc)]
     assert final.ts == ts
-    # the TC correction uses the part's own step, measured at the final TS
-    aim = -trim.BOW_DB + trim.BOW_PER_TC * (final.tc - 8)
+    # TC shifts this part's gain in dB alone, so its range holds and the
+    # second pass aims with the bow of a flat law; the TC correction uses
+    # the part's own step, measured at the final TS
+    aim = -trim.BOW_FLAT + trim.BOW_PER_TC * (final.tc - 8)
     assert abs(part.gain(16, final.ts, final.tc) - aim) <= 0.5 * part.tc_step + 1e-9
 
 
@@ -306,5 +309,109 @@ def test_procedure_skips_the_third_measurement_when_ts_holds():
     assert measure.calls[0] == (8, 8)
     assert len(measure.calls) == 3
     assert measure.calls[1] == (8, 8)
-    assert measure.calls[2] == (8, final.tc)
+    assert measure.calls[2][0] == 8 and measure.calls[2][1] != 8
     assert final.ts == 8
+
+
+def test_procedure_probes_tc_9_when_the_first_pass_keeps_8():
+    # a part whose chord already sits the first-pass bow below 0 dB
+    part = Part(slope=trim.TARGET_RANGE / 31, level=-trim.BOW_DB)
+    measure = Recorder(part)
+    assert trim.solve(*part.measure(), bow_db=trim.BOW_DB,
+                      bow_per_tc=trim.BOW_PER_TC).tc == 8
+    trim.procedure(measure)
+    assert measure.calls == [(8, 8), (8, 8), (8, 9)]
+
+
+# ----------------------------------------------------------------------
+# Bow from the part's curvature
+# ----------------------------------------------------------------------
+
+def test_bow_from_curve_follows_the_fitted_line():
+    # the chord at code 16 moves 0.2 dB a TC code and the range 0.04 dB
+    before = (-6.6, 6.6)
+    after = (before[0] + 2 * (0.2 - 0.04 * 16 / 31), before[1] + 2 * (0.2 + 0.04 * 15 / 31))
+    bow, curve = trim.bow_from_curve(before, after, 10)
+    assert curve == pytest.approx(0.04 / 0.2)
+    assert bow == pytest.approx(trim.BOW_FLAT - trim.BOW_PER_CURVE * 0.2)
+
+
+def test_bow_from_curve_takes_the_nominal_shift_when_the_chord_did_not_move():
+    before = (-6.6, 6.6)
+    after = (-6.61, 6.61)
+    bow, curve = trim.bow_from_curve(before, after, 7, tc_step_db=0.2)
+    assert curve == pytest.approx(-0.02 / 0.2)
+    assert bow == pytest.approx(trim.BOW_FLAT + trim.BOW_PER_CURVE * 0.1)
+
+
+def test_an_implausible_curve_keeps_the_first_pass_bow():
+    low, high = trim.CURVE_PLAUSIBLE
+    before = (-6.6, 6.6)
+    wide = 0.2 * (high + 0.05)
+    after = (before[0] + 0.2 - wide * 16 / 31, before[1] + 0.2 + wide * 15 / 31)
+    assert trim.bow_from_curve(before, after, 9)[0] == trim.BOW_DB
+    narrow = 0.2 * (low - 0.05)
+    after = (before[0] + 0.2 - narrow * 16 / 31, before[1] + 0.2 + narrow * 15 / 31)
+    assert trim.bow_from_curve(before, after, 9)[0] == trim.BOW_DB
+
+
+def test_bow_from_curve_needs_a_tc_other_than_8():
+    with pytest.raises(ValueError):
+        trim.bow_from_curve((-6.6, 6.6), (-6.5, 6.7), 8)
+    with pytest.raises(ValueError):
+        trim.bow_from_curve((-6.6, 6.6), (float("nan"), 6.7), 9)
+
+
+@dataclass
+class CurvedPart(Part):
+    """A law with a constant curvature `bend` (dB per code squared) about
+    code 16, on which TC moves VC: each TC code shifts the part along its
+    law by `shift` codes, so its range changes with TC, and `extra` dB
+    sits on code 16 alone."""
+
+    bend:  float = -0.001
+    shift: float = 1.0
+    extra: float = 0.0
+
+    def gain(self, code, ts=8, tc=8):
+        x = code - 16 + self.shift * (tc - 8)
+        scale = 1 + self.strength * (ts - 8) / 40
+        bump = self.extra if code == 16 else 0.0
+        return self.level + (x * self.slope + self.bend * x * x) * scale + bump
+
+    def best_tc(self, ts=8):
+        return min(CODES, key=lambda tc: abs(self.gain(16, ts, tc)))
+
+
+def matching_part(bend, level):
+    """A curved part whose bow at TC = 8 is the fitted line's for its own
+    curvature: the constant bend gives -240 bend, and `extra` holds the
+    rest."""
+    part = CurvedPart(slope=0.43, level=level, bend=bend, shift=0.45)
+    _, curve = trim.bow_from_curve(part.measure(), part.measure(tc=9), 9)
+    bow = part.gain(16) - trim.line16(*part.measure())
+    part.extra = trim.BOW_FLAT - trim.BOW_PER_CURVE * curve - bow
+    return part
+
+
+@pytest.mark.parametrize("bend", [-0.003, -0.0012, -0.0004, 0.0004])
+def test_curvature_centres_a_part_whose_bow_follows_its_curve(bend):
+    part = matching_part(bend, level=-0.1)
+    measure = Recorder(part)
+    final = trim.procedure(measure)
+    tc_step = part.gain(16, final.ts, 9) - part.gain(16, final.ts, 8)
+    assert abs(part.gain(16, final.ts, final.tc)) <= 0.5 * tc_step + 0.02
+
+
+def test_fixed_bow_leaves_a_strongly_concave_part_high():
+    part = matching_part(-0.003, level=-0.1)
+    measure = Recorder(part)
+    final = trim.procedure(measure)
+    tc_step = part.gain(16, final.ts, 9) - part.gain(16, final.ts, 8)
+    assert abs(part.gain(16, final.ts, final.tc)) <= 0.5 * tc_step + 0.02
+
+    first = trim.solve(*part.measure(final.ts), bow_db=trim.BOW_DB,
+                       bow_per_tc=trim.BOW_PER_TC)
+    fixed = trim.refine(first, part.measure(final.ts), part.measure(final.ts, first.tc),
+                        bow_db=trim.BOW_DB, bow_per_tc=trim.BOW_PER_TC)
+    assert part.gain(16, final.ts, fixed.tc) > 0.5 * tc_step

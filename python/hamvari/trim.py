@@ -22,13 +22,32 @@ TARGET_RANGE  = 13.3    # dB from code 0 to code 31
 TC_STEP       = 0.20    # nominal dB shift of the chord per TC code
 
 # Height of code 16 above the chord through codes 0 and 31 at the trim
-# point.  The trimmed gain-law run at tt, 27 C and 1.2 V read 0.06 to
-# 0.21 dB over the nominal part and five mismatch samples, 0.13 dB on
-# average; the trim aims the chord this far below 0 dB.
+# point, TC = 8.  The first pass aims with the design's typical bow: the
+# trimmed gain-law run at tt, 27 C and 1.2 V read 0.06 to 0.21 dB over the
+# nominal part and five mismatch samples, 0.13 dB on average.
 BOW_DB        = 0.13
 # The bow shrinks as TC moves VC up: 0.025 dB a TC code at tt, 27 C and
 # 1.2 V, on the nominal part and on one with a planted offset alike.
 BOW_PER_TC    = 0.025
+
+# The bow is the law's curvature, and the part shows its own: a TC code
+# shifts VC at every gain code, which on a curved law moves code 31 by a
+# different amount than code 0, so the range changes as the centre moves.
+# A concave law (a positive bow) narrows as VC rises, so the bow falls as
+# the range's change per dB of centre shift grows.  For a law with a
+# constant curvature the two are set by the same second derivative; the
+# fit below holds the higher terms as well.  BOW_FLAT and BOW_PER_CURVE
+# were fitted by `make bow-fit` to the code-16 runs of the nominal part and
+# twelve mismatch samples of a draw of their own (seed 2) at each corner, at
+# 27 C and 1.2 V, on the design with the drawn cascode (doc/bow_fit.txt):
+# the bow at TC = 8 is BOW_FLAT less BOW_PER_CURVE times the range's
+# change per dB of code-16 shift.  The fixed bow read 0.10 dB low at ff
+# and 0.10 dB high at ss there, the curvature 0.03 dB either way.
+BOW_FLAT      = 0.22
+BOW_PER_CURVE = 0.64
+# A curvature outside this band (dB of range per dB of centre shift) is
+# taken as a bad measurement, and the first-pass bow is used instead.
+CURVE_PLAUSIBLE = (-0.75, 1.0)
 
 # An observed TS or TC step outside this band of the nominal one is taken
 # as a bad measurement, and the nominal step is used instead.
@@ -62,6 +81,31 @@ def level16(g0, g31, bow_db=0.0, tc=CODE_MID, bow_per_tc=0.0):
     TC code above 8.
     """
     return line16(g0, g31) + bow_db - bow_per_tc * (tc - CODE_MID)
+
+
+def bow_from_curve(before, after, tc, tc_step_db=TC_STEP):
+    """Bow at TC = 8 predicted from the part's own curvature.
+
+    `before` and `after` hold (g0, g31) measured at the same TS with
+    TC = 8 and with TC = `tc`.  The curvature is the range's change over
+    the chord's shift at code 16 between the two; when that shift is not a
+    plausible share of `tc_step_db` a TC code, the nominal shift is used.
+    Returns the bow and the curvature; a curvature outside CURVE_PLAUSIBLE
+    gives the first-pass bow BOW_DB.
+    """
+    _check(*before, *after, tc, tc_step_db)
+    if tc == CODE_MID:
+        raise ValueError("the curvature needs a TC code other than 8")
+    codes = tc - CODE_MID
+    shift = (line16(*after) - line16(*before)) / codes
+    low, high = STEP_PLAUSIBLE
+    if not low * tc_step_db <= shift <= high * tc_step_db:
+        shift = tc_step_db
+    curve = ((after[1] - after[0]) - (before[1] - before[0])) / codes / shift
+    low, high = CURVE_PLAUSIBLE
+    if not low <= curve <= high:
+        return BOW_DB, curve
+    return BOW_FLAT - BOW_PER_CURVE * curve, curve
 
 
 def _clamped(code):
@@ -200,7 +244,9 @@ def procedure(measure, bow_db=BOW_DB, bow_per_tc=BOW_PER_TC):
 
     `measure(ts, tc)` returns the gains in dB at codes 0 and 31 with those
     codes loaded, on the transistors or on the model.  It is called four
-    times at most.
+    times at most.  The centre measurement at a TC other than 8 also gives
+    the part's curvature, from which the second pass takes its bow; when
+    the first pass keeps TC at 8, that measurement is taken at TC = 9.
     """
     start = measure(CODE_MID, CODE_MID)
     first = solve(*start, bow_db=bow_db, bow_per_tc=bow_per_tc)
@@ -213,7 +259,8 @@ def procedure(measure, bow_db=BOW_DB, bow_per_tc=BOW_PER_TC):
 
     centre = solve(*loaded, bow_db=bow_db, bow_per_tc=bow_per_tc)
     guess = Trim(ts, centre.tc, ts_clamped, centre.tc_clamped, ts_raw, centre.tc_raw)
-    after = loaded
-    if guess.tc != CODE_MID:
-        after = measure(ts, guess.tc)
-    return refine(guess, loaded, after, bow_db=bow_db, bow_per_tc=bow_per_tc)
+    if guess.tc == CODE_MID:
+        guess = Trim(ts, CODE_MID + 1, ts_clamped, False, ts_raw, centre.tc_raw)
+    after = measure(ts, guess.tc)
+    bow, _ = bow_from_curve(loaded, after, guess.tc)
+    return refine(guess, loaded, after, bow_db=bow, bow_per_tc=bow_per_tc)

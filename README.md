@@ -27,14 +27,14 @@ The gain element is the all-NMOS tunable-gain cascode mirror of H. Faraji Baghta
 
 The table below lists the leaf cells. Each is one hand-written ngspice subcircuit in `cells/`, except `hamvari_dac.spice` and `hamvari_dac_bias.spice`, which `cells/gen_hamvari_dac.py` and `cells/gen_hamvari_dac_bias.py` write from their device tables. The quad, the cascode cell, the DAC array and the buffer are drawn by one script each in `layout/` and simulated from their extraction in every row. The extraction has no isolbox device, so the cascodes' isolated wells are instanced at their drawn size one level up, in `cells/hamvari_top.spice`. The reference and the DAC's bias chain stay schematics with the kit's wire loads.
 
-| Cell | Contents |
-|---|---|
-| hamvari_quad | M1 and M2, eight 20 um units at L = 0.13 um in a common-centroid quad with dummies |
-| hamvari_cascode | MC1 and MC2 (50 um, L = 0.2 um) in isolated p-wells with bulk on source and deep n-wells fed from VDD through 54 kOhm, the input loop's compensation cap on D1 (170 fF), level shift RLS (eleven rppd segments) with CLS (2.7 pF), the two-unit PTAT sink ILS |
-| hamvari_dac | the drawn array: 32 PMOS unit sources with their steering switches and the rppd pair RP, RN to VMID |
-| hamvari_dac_bias | the DAC's bias and trim chain: bit drivers, the unit diode, two 16-unit sinks, the filter caps, 4-bit slope trim, 4-bit centre trim whose current (1.44 ICONST/10 less 0.64 of the PTAT unit, halved) follows an offset's 1/T drift, the PTAT code-16 skew |
-| hamvari_ota | five-transistor OTA with an NMOS pair, in unity gain at the top level |
-| hamvari_ref | weak-inversion beta multiplier with start-up, its rppd matched to the DAC's, PTAT biases, VREF with the VDS0 law |
+| Cell | Contents | Layout |
+|---|---|---|
+| hamvari_quad | M1 and M2, eight 20 um units at L = 0.13 um in a common-centroid quad with dummies | [drawn](doc/layout_hamvari_quad.png) |
+| hamvari_cascode | MC1 and MC2 (50 um, L = 0.2 um) in isolated p-wells with bulk on source and deep n-wells held at VDD by always-on PMOS feeds of 58 to 88 kOhm, the input loop's compensation cap on D1 (170 fF), level shift RLS (eleven rppd segments) with CLS (2.7 pF), the two-unit PTAT sink ILS | [drawn](doc/layout_hamvari_cascode.png) |
+| hamvari_dac | the drawn array: 32 PMOS unit sources with their steering switches and the rppd pair RP, RN to VMID | [drawn](doc/layout_hamvari_dac.png) |
+| hamvari_dac_bias | the DAC's bias and trim chain: bit drivers, the unit diode, two 16-unit sinks, the filter caps, 4-bit slope trim, 4-bit centre trim whose current (1.44 ICONST/10 less 0.64 of the PTAT unit, halved) follows an offset's 1/T drift, the PTAT code-16 skew | schematic |
+| hamvari_ota | five-transistor OTA with an NMOS pair, in unity gain at the top level | [drawn](doc/layout_hamvari_ota.png) |
+| hamvari_ref | weak-inversion beta multiplier with start-up, its rppd matched to the DAC's, PTAT biases, VREF with the VDS0 law | schematic |
 
 `cells/hamvari_top.spice` wires them together and is included by the benches. The gain and trim codes are held by `rtl/hamvari_ctrl.sv`, synthesisable SystemVerilog that the kit's stock OpenROAD flow implements (section 3).
 
@@ -119,6 +119,7 @@ Both make the Python packages that the project imports (numpy, pytest and klayou
 | `make kit-lvs` | the kit's own KLayout LVS of the cascode cell, which extracts the isolated wells, with their drawn size held to the simulated one (also part of `make check`) |
 | `make headroom` | the saturation margins of the cascodes and the DAC's top unit into `doc/headroom.txt` |
 | `make bandwidth` | the -3 dB frequency at codes 0, 8, 16, 24 and 31 at every corner, three temperatures and three input currents into `doc/bandwidth.txt` |
+| `make bow-fit` | the trim's bow against the part's own curvature, over the nominal part and 12 samples of a draw of their own at each corner, into `doc/bow_fit.txt` |
 | `make crossings` | the short benches at the crossings of process and passives into `doc/crossings.txt` |
 | `make trim` | the production trim of 20 fixed-seed mismatch instances, rechecked at every corner, into `doc/trim.txt` |
 | `make plots` | the datasheet curves in `doc/` and their figures in `doc/curves.txt`, among them the supply sensitivity and the settling after a supply step (it adds matplotlib to the venv) |
