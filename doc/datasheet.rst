@@ -413,7 +413,7 @@ narrowest code at every point, and the peaking of the input loop is
 largest at codes 16 and 24.  The table below gives the bandwidth at five
 codes and the largest peaking of the five at both ends of the
 input-current window, from ``make bandwidth`` (``doc/bandwidth.txt``,
-which also holds 40 uA) on the tree of commit 14bfc6d, drawn cells
+which also holds 40 uA) on commit d8330eb, drawn cells
 extracted.  Each row keeps the process, passives and supply of its
 corner and sets its own temperature.  The project row
 ``bandwidth_all_codes`` holds the lowest of the five codes at 400 MHz or
@@ -431,131 +431,131 @@ more at ss, 1.08 V and 105 C with 36 and 42 uA.
      - code 31
      - peaking
    * - tt, 1.20 V, -40 C, 36 uA
-     - 622.2
-     - 658.2
-     - 670.3
-     - 666.5
-     - 648.1
-     - 0.33
+     - 618.0
+     - 656.1
+     - 669.8
+     - 667.0
+     - 649.4
+     - 0.37
    * - tt, 1.20 V, -40 C, 42 uA
-     - 689.4
-     - 728.0
-     - 739.6
-     - 734.8
-     - 707.3
-     - 0.29
-   * - tt, 1.20 V, 27 C, 36 uA
-     - 527.3
-     - 558.9
-     - 569.8
-     - 565.4
-     - 546.1
+     - 685.0
+     - 725.9
+     - 739.1
+     - 735.5
+     - 708.9
      - 0.34
+   * - tt, 1.20 V, 27 C, 36 uA
+     - 524.1
+     - 557.3
+     - 569.6
+     - 566.0
+     - 547.5
+     - 0.39
    * - tt, 1.20 V, 27 C, 42 uA
-     - 591.0
-     - 625.7
-     - 636.9
-     - 630.6
-     - 603.8
-     - 0.31
+     - 587.4
+     - 624.0
+     - 636.6
+     - 631.4
+     - 605.3
+     - 0.36
    * - tt, 1.20 V, 105 C, 36 uA
-     - 437.5
-     - 463.5
-     - 472.4
-     - 467.1
-     - 448.6
-     - 0.33
+     - 435.5
+     - 462.6
+     - 472.5
+     - 468.0
+     - 450.1
+     - 0.39
    * - tt, 1.20 V, 105 C, 42 uA
-     - 495.5
-     - 524.3
+     - 493.0
+     - 523.1
      - 533.4
-     - 526.2
-     - 501.0
-     - 0.32
+     - 527.1
+     - 502.7
+     - 0.37
    * - ss, 1.08 V, -40 C, 36 uA
-     - 630.1
-     - 663.1
-     - 673.9
-     - 671.0
-     - 656.3
-     - 0.58
+     - 622.5
+     - 659.2
+     - 672.8
+     - 671.4
+     - 660.1
+     - 0.64
    * - ss, 1.08 V, -40 C, 42 uA
-     - 698.6
-     - 733.8
-     - 744.1
-     - 740.3
-     - 717.7
-     - 0.52
+     - 694.4
+     - 731.5
+     - 743.2
+     - 740.5
+     - 718.6
+     - 0.57
    * - ss, 1.08 V, 27 C, 36 uA
-     - 525.5
-     - 556.1
-     - 566.8
-     - 562.5
-     - 545.8
-     - 0.61
+     - 519.6
+     - 553.0
+     - 566.0
+     - 563.2
+     - 549.1
+     - 0.67
    * - ss, 1.08 V, 27 C, 42 uA
-     - 591.3
-     - 624.8
-     - 635.3
-     - 629.5
-     - 606.0
-     - 0.57
+     - 587.7
+     - 622.9
+     - 634.7
+     - 629.9
+     - 607.1
+     - 0.62
    * - ss, 1.08 V, 105 C, 36 uA
-     - 432.2
-     - 457.2
-     - 465.7
-     - 460.6
-     - 443.2
-     - 0.59
+     - 428.2
+     - 455.1
+     - 465.3
+     - 461.6
+     - 446.2
+     - 0.66
    * - ss, 1.08 V, 105 C, 42 uA
-     - 492.0
-     - 519.8
-     - 528.5
-     - 521.6
-     - 497.9
-     - 0.57
+     - 489.3
+     - 518.3
+     - 528.2
+     - 522.1
+     - 499.1
+     - 0.63
    * - ff, 1.32 V, -40 C, 36 uA
-     - 639.4
-     - 681.0
-     - 695.5
-     - 692.5
-     - 661.9
-     - 0.16
+     - 635.5
+     - 679.2
+     - 695.4
+     - 693.6
+     - 664.0
+     - 0.20
    * - ff, 1.32 V, -40 C, 42 uA
-     - 710.5
-     - 752.8
+     - 705.9
+     - 750.8
      - 766.2
-     - 762.6
-     - 721.6
-     - 0.14
+     - 763.8
+     - 723.9
+     - 0.18
    * - ff, 1.32 V, 27 C, 36 uA
-     - 543.0
-     - 579.1
-     - 592.0
-     - 587.9
-     - 562.0
-     - 0.16
+     - 540.2
+     - 578.0
+     - 592.4
+     - 589.3
+     - 564.2
+     - 0.21
    * - ff, 1.32 V, 27 C, 42 uA
-     - 609.6
-     - 646.8
-     - 659.4
-     - 653.9
-     - 620.6
-     - 0.15
+     - 606.5
+     - 645.6
+     - 659.6
+     - 655.3
+     - 622.9
+     - 0.19
    * - ff, 1.32 V, 105 C, 36 uA
-     - 443.6
-     - 476.9
-     - 486.6
-     - 481.8
-     - 459.3
-     - 0.17
+     - 442.0
+     - 476.4
+     - 487.2
+     - 483.2
+     - 461.4
+     - 0.21
    * - ff, 1.32 V, 105 C, 42 uA
-     - 505.1
-     - 538.1
-     - 547.8
-     - 541.4
-     - 513.2
-     - 0.15
+     - 503.2
+     - 537.4
+     - 548.3
+     - 542.8
+     - 515.4
+     - 0.20
 
 The gain's dependence on the supply is given in the table below from the
 ``supply`` bench, which trims the part, reads code 31 at 1.08, 1.20 and

@@ -1009,8 +1009,8 @@ at five codes at ss, 1.08 V and 105 C with 36 uA in, the worst point of
 the input-current window, first on commit 4f2c081 (``signoff sim`` of
 ``ac``, the cascode cell a schematic with typed wire loads and 9 um by
 12.5 um wells tied to VDD) and then on the design below with the cascode
-cell drawn and simulated from its extraction (``signoff sim`` of ``ac``
-on the tree of this change).
+cell drawn and simulated from its extraction (``make bandwidth`` on
+commit d8330eb, ``doc/bandwidth.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -1029,11 +1029,11 @@ on the tree of this change).
      - 412.3
      - 402.6
    * - this design, cascode extracted
-     - 432.2
-     - 457.2
-     - 465.7
-     - 460.6
-     - 443.2
+     - 428.3
+     - 455.1
+     - 465.3
+     - 461.6
+     - 446.2
 
 Two poles set the response.  The input loop (M1's transconductance
 against the capacitance of G and IN, with D1 as its second pole) sets the
@@ -1076,8 +1076,9 @@ bias on each of D1 and D2.  Four changes give the figures of the table.
 * CD1 raised from 100 to 170 fF, because the smaller well left D1 with
   less capacitance and the input loop without peaking.
 
-How much each drawn part costs was read on scratch copies of the final
-extracted deck, by taking it out again, in the table below.
+How much each drawn part costs was read on scratch copies of the ``ac``
+deck that ``make bandwidth`` wrote on commit d8330eb at this point, by
+taking the part out again, in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1088,41 +1089,44 @@ extracted deck, by taking it out again, in the table below.
      - code 31 (MHz)
      - peaking at code 16 (dB)
    * - none (the design)
-     - 432.2
-     - 443.2
-     - 0.58
+     - 428.3
+     - 446.2
+     - 0.64
    * - MC2's well junction on D2
-     - 456.2
-     - 450.7
-     - 0.74
+     - 456.1
+     - 453.8
+     - 0.79
    * - MC1's well junction on D1
-     - 428.0
-     - 441.2
-     - 0.36
+     - 421.9
+     - 443.2
+     - 0.37
    * - the wells' feeds (both deep n-wells on VDD)
-     - 412.3
-     - 441.2
-     - 0.87
+     - 410.1
+     - 443.0
+     - 0.86
    * - CLS's bottom plate on G (18.1 fF, subtracted)
-     - 451.9
-     - 464.9
-     - 0.71
+     - 447.5
+     - 467.7
+     - 0.77
 
-MC2's well costs 24 MHz at code 0, and the feeds give back
-20 MHz of what a well tied to VDD would cost.  CLS's Metal5 plate puts
+MC2's well costs 28 MHz at code 0 and 8 MHz at code 31, and the feeds
+give back 18 MHz at code 0 of what a well tied to VDD would cost.  CLS's Metal5 plate puts
 18.1 fF on G (a scratch extraction of CLS alone read 18.1 fF from the
 bottom plate and 6.2 fF from the top plate to the substrate) and costs
-20 to 22 MHz at every code.  Its bottom plate lands on G rather than IN,
+19 to 22 MHz at every code.  Its bottom plate lands on G rather than IN,
 because 20 fF on G cost 22 MHz at code 31 on the scratch copies against
-23 MHz on IN.  MC1's well adds 4 MHz at code 0, since it adds to CD1.
+23 MHz on IN.  MC1's well adds 6 MHz at code 0, since it adds to CD1.
 
 The peaking is now largest at codes 16 and 24 rather than at the ends of
 the range, so the ``ac`` bench reads it at all five codes and its
 ``peaking_db`` is the largest of them.  CD1 at 11.5 and 12.5 um a side
-(205 and 245 fF) gave 438 and 442 MHz at code 0 but 0.98 and 1.44 dB of
-peaking at code 16 at ss -40 C, so it stays at 10.5 um (170 fF).  The aim
-of 440 MHz at every code is met at codes 8 to 31 and missed by 8 MHz at
-code 0 at 36 uA.  At 42 uA every code reads 492 MHz or more.
+(205 and 245 fF) gave 434 and 438 MHz at code 0 at ss 105 C but 1.04 and
+1.50 dB of peaking at code 16 at ss -40 C (scratch copies of the same
+decks), so it stays at 10.5 um (170 fF).  The aim of 440 MHz at every
+code is met at codes 8 to 31 everywhere, and at code 0 with 36 uA in it
+is missed at 105 C by 12 MHz at ss (428.3 MHz) and by 4.5 MHz at tt
+(435.5 MHz).  At 40 uA every code reads 469 MHz or more, and at 42 uA
+489 MHz or more.
 
 Extraction renames the cascode cell's devices and splits them into
 fingers, so no bench reads a device of it by name.  The after-trim
