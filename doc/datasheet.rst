@@ -149,19 +149,21 @@ pin voltage has a row at its ceiling.  The part is trimmed at 27 C and
      - MHz
 
 The input-current window is set by two rows.  Its lower end holds the
-bandwidth at ss and 105 C, where 36 uA gave 402.6 MHz, and its upper end
-keeps the input pin below the TIA's 0.90 V ceiling at ss, 1.08 V and
-105 C over 20 mismatch samples, where 44 uA reached 0.900 V and 42 uA
-0.8955 V (design notes, section 8).
+bandwidth at ss and 105 C, where 36 uA gives 428.3 MHz at code 0, the
+narrowest code, and 446.2 MHz at code 31.  Its upper end keeps the input
+pin below the TIA's 0.90 V ceiling at ss, 1.08 V and 105 C over 20
+mismatch samples, where 42 uA reads 0.8999 V on sample 12, 0.1 mV below
+it (clean-clone CI run of commit 8cf1c2a; design notes, section 9).
 
 4. Electrical characteristics
 =============================
 
-The figures below come from the clean-clone CI run of commit 64c8310
-(``signoff run signoff/hamvari.toml``), in which the quad, the DAC array
-and the buffer were simulated from their extracted layouts and the
-cascodes, the reference and the DAC's bias chain from their schematics
-with the kit's wire loads.  After-trim rows trim each part at 27 C and
+The figures below come from the clean-clone CI run of commit 8cf1c2a
+(``signoff run signoff/hamvari.toml``), in which the quad, the DAC array,
+the buffer and the cascode cell were simulated from their extracted
+layouts, with the cascodes' isolated wells instanced one level up at
+their drawn size, and the reference and the DAC's bias chain from their
+schematics with the kit's wire loads.  After-trim rows trim each part at 27 C and
 1.2 V on its own process and mismatch draw first.  Min and max are taken
 over the three corners of the table below and the conditions named in
 each row, and typ is the typical corner at 27 C where a row has it.  A
@@ -205,86 +207,86 @@ the table below, each with its limit.
      - Unit
    * - gain range, codes 0 to 31
      - -40, 27 and 105 C at each corner
-     - 12.32
-     - 13.30
-     - 13.54
+     - 12.53
+     - 13.60
+     - 13.60
      - at least 12
      - dB
    * - gain-law error from the best-fit dB line
      - -40, 27 and 105 C at each corner
-     - 0.099
-     - 0.165
-     - 0.300
+     - 0.121
+     - 0.192
+     - 0.326
      - at most 0.5
      - dB
    * - code-16 gain
      - 1.08, 1.20 and 1.32 V at -40, 27 and 105 C, each process
-     - -0.215
-     - -0.044
-     - 0.128
+     - -0.167
+     - 0.029
+     - 0.190
      - -0.3 to 0.3
      - dB
    * - bandwidth (-3 dB) at code 31, extracted
      - -40 and 105 C at each corner
-     - 440.6
-     -
-     - 667.5
+     - 480.7
+     - 
+     - 705.0
      - at least 400
      - MHz
    * - THD at 10 MHz, code 31, peak 20% of the input bias
      - each corner
-     - -53.3
-     - -53.3
-     - -44.2
+     - -53.0
+     - -53.0
+     - -45.2
      - at most -40
      - dBc
    * - input noise at 10 MHz, code 31, from .noise
      - each corner
-     - 4.89
-     - 4.99
-     - 5.28
+     - 4.60
+     - 4.60
+     - 4.75
      - at most 15
      - pA/rtHz
    * - power of the macro and its load at code 31
      - typical corner
-     -
-     - 0.186
-     -
+     - 
+     - 0.199
+     - 
      - at most 0.4
      - mW
    * - untrimmed code-16 sigma (stretch)
      - 20 mismatch samples, typical corner
-     -
-     - 0.297
-     -
+     - 
+     - 0.290
+     - 
      - at most 0.3
      - dB
    * - bandwidth at code 31, extracted (stretch)
      - -40 and 105 C at each corner
-     - 440.6
-     -
-     - 667.5
+     - 480.7
+     - 
+     - 705.0
      - at least 600
      - MHz
    * - peaking of the input loop, codes 0 and 31
      - -40 and 105 C at each corner
-     - 0.124
-     -
-     - 0.500
+     - 0.189
+     - 
+     - 0.639
      - at most 1
      - dB
    * - whole circuit, range of codes 0 to 31 from the pins, untrimmed
      - 10 us supply ramp, typical corner
-     -
-     - 14.10
-     -
+     - 
+     - 14.03
+     - 
      - at least 12
      - dB
    * - whole circuit, smaller step of codes 0 to 16 and 16 to 31
      - 10 us supply ramp, each corner
-     - 5.89
-     - 6.72
-     - 6.72
+     - 5.82
+     - 6.67
+     - 6.67
      - at least 4
      - dB
    * - start-up after the supply ramp, every self-biased loop
@@ -297,22 +299,23 @@ the table below, each with its limit.
    * - phase margin of the midpoint buffer loop
      - -40 and 105 C at each corner
      - 117.6
-     -
+     - 
      - 122.8
      - at least 60
      - deg
    * - model against transistors, largest gain difference
      - each corner
-     - 0.023
-     - 0.023
+     - 0.024
+     - 0.024
      - 0.040
      - at most 0.3
      - dB
 
-The 600 MHz stretch row is missed (440.6 MHz at ss and 105 C), as the
+The 600 MHz stretch row is missed (480.7 MHz at ss and 105 C), as the
 plan expected.  The input node's capacitance, set by the pair's overlap,
-limits it, and the levers tried on scratch copies gave at most 483 MHz at
-a cost to the gain range or the input window (design notes, section 5).
+limits it, and the levers tried on scratch copies of the design of
+commit 64c8310 gave at most 483 MHz at a cost to the gain range or the
+input window (design notes, section 5).
 The typical start-up figure is the 1 us ramp's.
 
 The same rows under mismatch and at the ends of the operating window are
@@ -331,80 +334,86 @@ corner unless stated.
      - Unit
    * - gain range
      - mismatch at tt, -40, 27 and 105 C
-     - 12.76
-     - 13.56
+     - 12.65
+     - 13.48
      - at least 12
      - dB
    * - gain range
      - mismatch at ss and ff, -40 and 105 C
-     - 12.10
-     - 14.00
+     - 12.20
+     - 13.83
      - at least 12
      - dB
    * - gain range
      - ICONST 9 and 11 uA, -40 and 105 C, each corner
-     - 12.32
-     - 13.81
+     - 12.52
+     - 13.67
      - at least 12
      - dB
    * - gain range
      - input current 36 and 42 uA, -40 and 105 C, each corner
-     - 12.56
-     - 13.68
+     - 12.43
+     - 13.56
      - at least 12
      - dB
    * - gain-law error
      - mismatch at tt, -40, 27 and 105 C
-     - 0.104
-     - 0.313
+     - 0.094
+     - 0.346
      - at most 0.5
      - dB
    * - gain-law error
      - mismatch at ss and ff, -40 and 105 C
-     - 0.094
-     - 0.322
+     - 0.120
+     - 0.387
      - at most 0.5
      - dB
    * - gain-law error
      - ICONST 9 and 11 uA, -40 and 105 C, each corner
-     - 0.113
-     - 0.322
+     - 0.105
+     - 0.338
      - at most 0.5
      - dB
    * - gain-law error
      - input current 36 and 42 uA, -40 and 105 C, each corner
-     - 0.097
-     - 0.323
+     - 0.112
+     - 0.333
      - at most 0.5
      - dB
    * - code-16 gain
      - mismatch at tt, 1.08 and 1.32 V, -40, 27 and 105 C
-     - -0.133
-     - 0.152
+     - -0.232
+     - 0.048
      - -0.3 to 0.3
      - dB
    * - code-16 gain
      - mismatch at ss and ff, 1.08 and 1.32 V, -40 and 105 C
-     - -0.230
-     - 0.226
+     - -0.236
+     - 0.116
      - -0.3 to 0.3
      - dB
    * - code-16 gain
      - planted two-sigma M1/M2 offset, 1.08 and 1.32 V, -40 and 105 C, each corner
-     - -0.253
-     - 0.024
+     - -0.175
+     - 0.113
      - -0.3 to 0.3
      - dB
    * - bandwidth at code 31, extracted
      - input current 36 and 42 uA, -40 and 105 C, each corner
-     - 402.6
-     - 685.8
+     - 446.2
+     - 723.9
+     - at least 400
+     - MHz
+   * - bandwidth, lowest of codes 0, 8, 16, 24 and 31, extracted
+     - input current 36 and 42 uA, ss, 1.08 V, 105 C
+     - 428.3
+     - 489.3
      - at least 400
      - MHz
    * - highest input pin voltage, codes 0, 16 and 31
      - 20 mismatch samples, input current 42 uA, ss, 105 C
-     - 0.854
-     - 0.896
+     - 0.846
+     - 0.8999
      - at most 0.90
      - V
 
@@ -858,11 +867,10 @@ space beside a wide Metal1 line is 0.570, 0.655 and 0.770 um against
 =====================
 
 ``.ci/run`` draws the cells, runs the main job (``make``) and then ``make
-check``, which runs the pytest suite and ``signoff run`` on each
-configuration in ``signoff/``.  The verdicts of the clean-clone CI run of
-commit 64c8310 are listed in the table below, and the clean-clone CI run
-of commit 60fe5d6 gave the same verdicts and the same figure for every
-row.
+check``, which runs the pytest suite, the kit's own LVS of the cascode
+cell (``make kit-lvs``) and ``signoff run`` on each configuration in
+``signoff/``.  The verdicts of the clean-clone CI run of commit 8cf1c2a
+are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -874,7 +882,7 @@ row.
      - Verdict
    * - hamvari
      - models
-     - 34 rows on the whole macro, its blocks, the model, the logic and the flow, the lock, 2 planted faults
+     - 35 rows on the whole macro, its blocks, the model, the logic and the flow, the lock, 2 planted faults
      - SIGNOFF PASS
    * - hamvari_quad
      - analog
@@ -897,12 +905,12 @@ row.
      - start-up of the reference alone, 1 planted fault
      - SIGNOFF PASS
 
-The second of those runs had the machine's 8 cores to itself and took
-1590 s for the whole of ``.ci/run``, against the 30 minutes that CI aims
-at.  Its spec check took 1283 s and its planted faults 141 s.  The
-whole-circuit ``tran`` bench, with the registers in Icarus through
-``d_cosim``, took the times in the table below, each in one ngspice
-thread beside the other runs.
+That run had the machine's 8 cores to itself and took 2019 s for the
+whole of ``.ci/run``, against the 30 minutes that CI aims at.  Its spec
+check took 1676 s and its planted faults 166 s.  The whole-circuit
+``tran`` bench, with the registers in Icarus through ``d_cosim``, took
+the times in the table below, each in one ngspice thread beside the
+other runs.
 
 .. list-table::
    :header-rows: 1
@@ -913,20 +921,23 @@ thread beside the other runs.
      - ss_1v08_m40c (s)
      - ff_1v32_105c (s)
    * - 1 us
-     - 326
-     - 332
-     - 316
+     - 350
+     - 361
+     - 331
    * - 10 us
-     - 323
-     - 324
-     - 322
+     - 358
+     - 360
+     - 329
 
-The same bench took 289 to 298 s a run, with static pin sources in place
-of the registers, in the clean-clone CI run of commit a7e715b.  The trim's
-measurements were then moved into one ngspice process, and the
-clean-clone CI run of commit 06e1c34 took 1619 s with the same figures,
-in a period when every bench of the machine ran slower (430 to 480 s for
-each ``tran`` run).
+The clean-clone CI run of commit 4f2c081, before the cascode cell was
+drawn, took 1760 s, and that of commit 60fe5d6 took 1590 s with
+``tran`` runs of 316 to 332 s.  The one of commit 897fa8b, with the
+cascode drawn, took 3623 s, because every operating point of the
+after-trim benches needed gmin stepping until the deep n-wells were
+given a starting point (design notes, section 3).  At ss and ff the
+after-trim runs still take gmin stepping at most codes: the 32 codes of
+a ``gainlaw`` run took 30 s at tt and 27 C against 126 s at ss and
+-40 C in the run of commit 8cf1c2a.
 
 Four deliberate test bugs are kept as patches in ``tests/faults/``, and
 ``signoff run`` applies each to a copy of the project and requires the
@@ -952,13 +963,15 @@ named check to fail there.  Each was caught in the same run.
      - tc of hamvari_ctrl is left out of the reset
      - reset_unknown
 
-``signoff/pending`` holds one item, ``headroom-tc-ends``.  ``make
-headroom`` finds MC1 7.5 mV below its saturation voltage at code 0 at ff
-and 105 C (41.5 mV below with TC = 0), and the DAC unit of bit 0 3.5 mV
+``signoff/pending`` holds two items.  ``headroom-tc-ends``: ``make
+headroom`` finds MC1 7.2 mV below its saturation voltage at code 0 at ff
+and 105 C (41.3 mV below with TC = 0), and the DAC unit of bit 0 3.5 mV
 below at ss and 105 C with code 31 and TC = 15.  Three recorded attempts
 (design notes, section 5) found no room for both within VIN's 0.90 V
 ceiling at ss and the bandwidth's cascode width, and no row fails there.
-The 600 MHz stretch row is missed, as section 4 says.
+``cascode-well-lvs`` is the link from the deep n-wells to their tubs,
+which neither LVS checks (below).  The 600 MHz stretch row is missed, as
+section 4 says.
 
 Some checks are not run, and they are listed here with their reasons.
 
@@ -978,5 +991,9 @@ Some checks are not run, and they are listed here with their reasons.
 * Records too long for CI are make targets whose results are kept in
   ``doc/``: ``make trim`` and ``make crossings`` (commit d429e13, no
   instance or crossing missed a limit), ``make model`` (commit 8f01918,
-  block runs of 7f8f935), ``make headroom`` and ``make plots`` (commit
-  ae69a41).
+  block runs of 7f8f935), ``make plots`` (commit ae69a41), ``make
+  bandwidth`` and ``make bow-fit`` (commit d8330eb) and ``make
+  headroom`` (commit 8cf1c2a).
+  ``make trim``, ``make crossings``, ``make model`` and ``make plots``
+  were not run again with the cascode drawn or with the trim's bow taken
+  from the curvature.

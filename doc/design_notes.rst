@@ -483,13 +483,13 @@ stay schematics with the kit's wire loads.
 ===================================
 
 ``make headroom`` (``doc/headroom.txt``, DC, drawn cells extracted, run
-on the change that drew the cascode cell) still shows two margins below
-the model's VDS,sat with the trim codes at their ends.  MC1 sits 7.2 mV
-below at code 0 at ff 105 C and 41.3 mV below with TC = 0 (7.5 and
-41.5 mV in the run of commit d429e13 on the schematic), because VIN sits
-only about 0.1 V above D1 there.  The DAC unit of bit 0 sits 3.5 mV below at ss 105 C, code 31,
-TC = 15.  The gain-law, code-16
-and mismatch rows pass at these points, because the input loop holds M1's
+on commit 8cf1c2a) still shows two margins below the model's VDS,sat
+with the trim codes at their ends.  MC1 sits 7.2 mV below at code 0 at
+ff 105 C and 41.3 mV below with TC = 0 (7.5 and 41.5 mV in the run of
+commit d429e13 on the schematic), because VIN sits only about 0.1 V
+above D1 there.  The DAC unit of bit 0 sits 3.5 mV below at ss 105 C,
+code 31, TC = 15.  The gain-law, code-16 and mismatch rows pass at these
+points, because the input loop holds M1's
 current whatever MC1 does and the top unit, still near 4 UT, loses little
 current.  VIN carries the 0.12 V spread of VGS1 between ss and ff at one
 temperature, while MC1 needs VIN above D1 at ff and the TIA needs it below
@@ -1141,7 +1141,102 @@ The larger current in M1 and M2 costs cold gain range.  At ss -40 C,
 ``signoff sim`` of ``gainlaw`` on the schematic read 12.007 dB for
 mismatch sample 1, against 12.096 dB in the clean-clone CI run of commit
 64c8310, and the same run with the sink and RLS of commit 4f2c081 put
-back (everything else as in this design) read 12.100 dB.  The nominal
-part went from 12.66 to 12.54 dB there.  The row is met, with 0.007 dB
-to spare, and the trimmed range at ss -40 C is the subject of the yield
-work that follows.
+back (everything else as in this design) read 12.100 dB.  With the
+trim's bow taken from the curvature (below), the clean-clone CI run of
+commit 8cf1c2a read 12.195 dB as the worst of those samples, on sample 3.
+The trimmed range at ss -40 C is the subject of the yield work that
+follows.
+
+The trim's bow
+--------------
+
+Drawing the cascode and cutting the sink left code 16 at ff, 1.08 V and
+-40 C below its row on mismatch sample 5 and on the part with the
+planted offset (section 3).  The cause was the trim's fixed bow, which
+holds at tt but not at ff or ss, and a part's own curvature predicts it:
+the trim now reads the range's change between its two TC codes and takes
+the bow from it (datasheet, section 5; ``make bow-fit`` and
+``doc/bow_fit.txt``).  The line was fitted on a draw of 12 samples a
+corner (seed 2) that no sign-off row uses, and on the nominal parts, so
+the rows' own mismatch samples and the offset part were not among the
+parts it was fitted on; the nominal parts were.
+Over the fit's 39 parts the fixed bow erred by 0.091 dB rms and the
+curvature by 0.043 dB rms.  In the clean-clone CI run of commit 8cf1c2a
+the code-16 rows read -0.236 to 0.116 dB at ss and ff under mismatch and
+-0.175 to 0.113 dB with the planted offset.  The model's draws and the
+20 instances of ``make trim`` have not been run with it.
+
+Records against commit 4f2c081
+------------------------------
+
+The clean-clone CI run of commit 8cf1c2a met every row.  The table below
+lists each row whose worst figure moved by more than a tenth of its
+margin from the clean-clone CI run of commit 64c8310, whose figures the
+README held for commit 4f2c081.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - Row
+     - Worst figure, before and after
+     - Cause
+   * - ``bandwidth``, ``bandwidth_iin``
+     - 440.6 and 402.6 MHz, now 480.7 and 446.2 MHz
+     - the sink, RLS, CD1 and wells of this section; the table at the
+       top gives each code.
+   * - ``core_peaking``
+     - 0.500 dB, now 0.639 dB
+     - CD1 at 170 fF, and the row now reads the largest of five codes,
+       which is at code 16 or 24.
+   * - ``gain_range``, ``gain_range_iconst``, ``gain_range_iin``,
+       ``gain_range_mismatch``, ``gain_range_mismatch_corners``
+     - 12.32, 12.32, 12.56, 12.76 and 12.10 dB, now 12.53, 12.52, 12.43,
+       12.65 and 12.20 dB
+     - The trim's TS rounds up, and a part that moves to the next code
+       moves its range at -40 C by 0.3 to 0.4 dB.  The larger current in
+       M1 and M2 narrows the untrimmed range, and the nominal part at ss
+       took TS = 7 where it took 6 (``signoff sim`` of ``gainlaw`` at ss
+       -40 C on the tree of commit 4f2c081: 12.32 dB).
+   * - ``gain_law_error``, ``gain_law_error_mismatch``,
+       ``gain_law_error_mismatch_corners``
+     - 0.300, 0.313 and 0.322 dB, now 0.326, 0.346 and 0.387 dB
+     - not traced to one change; the largest is on mismatch sample 3 at
+       ff -40 C.
+   * - ``code16_gain``, ``code16_gain_mismatch``
+     - -0.215 and 0.152 dB, now 0.190 and -0.232 dB
+     - The worst points changed sides.  The two-unit sink takes less of
+       its PTAT current from the input at -40 C than the larger sink
+       did, so code 16 at -40 C sits lower against 27 C, and the
+       curvature's bow raises ff parts and lowers ss parts by about
+       0.07 dB.  The nominal parts take the same TC under both bows
+       on this design (6 at ff, 7 at tt, 8 at ss).
+   * - ``code16_gain_offset``
+     - -0.253 dB, now -0.175 dB
+     - the curvature's bow.
+   * - ``input_voltage``
+     - 0.8955 V, now 0.8999 V
+     - Mismatch sample 12 at ss, 105 C and 42 uA takes TC = 9 with the
+       curvature's bow where the fixed bow gave 10 (its trim
+       measurements replayed through both procedures), and VIN at code
+       31 rises as TC falls.  It is met with 0.1 mV to spare.
+   * - ``thd``
+     - -44.16 dBc, now -45.16 dBc
+     - not traced.
+
+CI time
+-------
+
+The clean-clone CI run of commit 897fa8b, the first with the cascode
+drawn, took 3623 s, because every operating point took gmin stepping
+(section 3).  With the deep n-wells given a starting point, the run of
+commit 8cf1c2a took 2019 s, against 1760 s for commit 4f2c081 and the
+30-minute aim.  Its spec check took 1676 s: the ``gainlaw`` runs took
+6062 s of one core, ``code16`` 2093 s, ``tran`` 2090 s and ``ac`` 671 s.
+The five-code ``ac`` bench and the cascode's own configuration are what
+this work added to CI.  The rest of the excess was not recovered: the
+after-trim runs at ss and ff still take gmin stepping at most codes (the
+32 codes of a ``gainlaw`` run took 126 s at ss -40 C against 30 s at tt
+27 C), and starting points for every node of the reference and the DAC's
+bias chain from a solved operating point removed it at one code but were
+not carried into the benches.

@@ -8,6 +8,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
+from hamvari import record  # noqa: E402
+
 CONFIG  = "signoff/hamvari.toml"
 CORNERS = ["tt_1v20_27c", "ss_1v08_m40c", "ff_1v32_105c"]
 TEMPS   = "-40,27,105"
@@ -49,21 +52,8 @@ def run(corner):
     return points
 
 
-def stamp():
-    """Commit of the run, and the files outside doc/ that differ from it."""
-    def git(*arguments):
-        done = subprocess.run(["git", *arguments], capture_output=True, text=True)
-        if done.returncode != 0:
-            raise SystemExit(f"bandwidth: git {' '.join(arguments)} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = [path for path in git("diff", "--name-only", "HEAD").split() if not path.startswith("doc/")]
-    tree = f"with uncommitted changes to {', '.join(changed)}" if changed else "clean tree"
-    return f"commit {commit} ({tree})"
-
-
 def main():
-    run_of = stamp()
+    run_of = record.stamp("bandwidth")
     header = (f"{'corner':<14}{'temp':>6}{'iin uA':>8}"
               + "".join(f"{f'code {code}':>9}" for code in CODES)
               + f"{'lowest':>9}{'peaking':>9}")

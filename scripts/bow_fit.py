@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
-from hamvari import trim  # noqa: E402
+from hamvari import record, trim  # noqa: E402
 
 CONFIG  = "signoff/hamvari.toml"
 CORNERS = ["tt_1v20_27c", "ss_1v08_m40c", "ff_1v32_105c"]
@@ -75,20 +75,8 @@ def point(folder):
     return curve, bow + trim.BOW_PER_TC * (final.tc - trim.CODE_MID), float(figures["gain_db"])
 
 
-def stamp():
-    def git(*arguments):
-        done = subprocess.run(["git", *arguments], capture_output=True, text=True)
-        if done.returncode != 0:
-            raise SystemExit(f"bow_fit: git {' '.join(arguments)} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = [path for path in git("diff", "--name-only", "HEAD").split() if not path.startswith("doc/")]
-    tree = f"with uncommitted changes to {', '.join(changed)}" if changed else "clean tree"
-    return f"commit {commit} ({tree})"
-
-
 def main():
-    run_of = stamp()
+    run_of = record.stamp("bow_fit")
     runs = [(corner, *run(corner)) for corner in CORNERS]
     rows = []
     for corner, process, out in runs:

@@ -38,30 +38,30 @@ The table below lists the leaf cells. Each is one hand-written ngspice subcircui
 
 `cells/hamvari_top.spice` wires them together and is included by the benches. The gain and trim codes are held by `rtl/hamvari_ctrl.sv`, synthesisable SystemVerilog that the kit's stock OpenROAD flow implements (section 3).
 
-The behavioural model, `python/hamvari/model.py`, joins the DAC's binary law to the core's gain law exp(2 alpha VC) with its source division and bow, and adds the input loop's poles from a nodal admittance matrix, the distortion of the core's static transfer and the input noise from the .noise contributions. It takes every parameter from block runs of the transistors that the `model` bench makes at the same corner (design notes, section 7), and it agrees with the transistors within 0.023 to 0.040 dB at every code at the three corners.
+The behavioural model, `python/hamvari/model.py`, joins the DAC's binary law to the core's gain law exp(2 alpha VC) with its source division and bow, and adds the input loop's poles from a nodal admittance matrix, the distortion of the core's static transfer and the input noise from the .noise contributions. It takes every parameter from block runs of the transistors that the `model` bench makes at the same corner (design notes, section 7), and it agrees with the transistors within 0.024 to 0.040 dB at every code at the three corners.
 
 ## 2 Results
 
-The table below holds every row as the clean-clone CI run of commit 64c8310 measured it (`signoff run signoff/hamvari.toml`). The quad, the DAC array and the buffer were simulated from their extracted layouts and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows from `gain_range_mismatch_corners` on are the project's own. Every row is met, and `signoff run` ends with SIGNOFF PASS on each configuration. `signoff/pending` holds one item of the project's own, the two saturation margins at the ends of the trim codes that `make headroom` shows, where no row fails (datasheet, section 8). Of the two stretch rows, the untrimmed code-16 sigma is met (0.297 dB against 0.3 dB, 20 samples at tt) and the bandwidth misses, as the plan expected (441 MHz against 600 MHz). The clean-clone CI run of commit 60fe5d6 gave the same figure for every row. There `.ci/run` took 1590 s on 8 cores with the cores to itself, of which the spec check took 1283 s and the planted faults 141 s, and each run of the whole-circuit `tran` bench with the registers in the loop took 316 to 332 s. After the trim's measurements moved into one ngspice process, the clean-clone CI run of commit 06e1c34 took 1619 s on a slower period of the same machine, with the same figures.
+The table below holds every row as the clean-clone CI run of commit 8cf1c2a measured it (`signoff run signoff/hamvari.toml`). The quad, the DAC array, the buffer and the cascode cell were simulated from their extracted layouts, with the cascodes' isolated wells instanced one level up at their drawn size, and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows from `gain_range_mismatch_corners` on are the project's own. Every row is met, and `signoff run` ends with SIGNOFF PASS on each configuration, `hamvari_cascode` among them. `input_voltage` is met with 0.1 mV to spare, on one mismatch sample at ss, 105 C and 42 uA (design notes, section 9). `signoff/pending` holds two items of the project's own: the saturation margins at the ends of the trim codes that `make headroom` shows, where no row fails, and the link from the deep n-wells to their tubs, which neither LVS checks (datasheet, section 8). Of the two stretch rows, the untrimmed code-16 sigma is met (0.290 dB against 0.3 dB, 20 samples at tt) and the bandwidth misses, as the plan expected (480.7 MHz against 600 MHz). In that run `.ci/run` took 2019 s on 8 cores with the cores to itself, of which the spec check took 1676 s and the planted faults 166 s, and each run of the whole-circuit `tran` bench took 329 to 361 s. The clean-clone CI run of commit 4f2c081, before the cascode was drawn, took 1760 s, and the 30-minute aim is now missed by 3.6 min (design notes, section 9).
 
 | Row | Worst figure and where | Verdict |
 |---|---|---|
-| gain_range | 12.3215 dB (at least 12) at ss_1v08_m40c temp=-40; 9 values from 12.322 to 13.536 | met |
-| gain_law_error | 0.3 dB (at most 0.5) at ss_1v08_m40c temp=-40; 9 values from 0.0988 to 0.3 | met |
-| code16_gain | -0.2147 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=-40 vdd=1.08; 27 values from -0.2147 to 0.1276 | met |
-| gain_range_mismatch | 12.7606 dB (at least 12) at tt_1v20_27c temp=-40 sample 1; 15 values from 12.761 to 13.559 | met |
-| gain_law_error_mismatch | 0.3133 dB (at most 0.5) at tt_1v20_27c temp=-40 sample 3; 15 values from 0.1042 to 0.3133 | met |
-| code16_gain_mismatch | 0.1522 dB (at least -0.3, at most 0.3) at tt_1v20_27c temp=27 vdd=1.32 sample 4; 30 values from -0.133 to 0.1522 | met |
-| bandwidth | 440.55 MHz (at least 400) at ss_1v08_m40c temp=105; 6 values from 440.55 to 667.5 | met |
-| core_peaking | 0.5 dB (at most 1) at ss_1v08_m40c temp=105; 6 values from 0.124 to 0.5 | met |
-| thd | -44.16 dBc (at most -40) at ss_1v08_m40c; 3 values from -53.27 to -44.16 | met |
-| input_noise | 5.276 pA/rtHz (at most 15) at ff_1v32_105c; 3 values from 4.887 to 5.276 | met |
-| power | 0.186 mW (at most 0.4) at tt_1v20_27c | met |
-| function_tt | 14.095 dB (at least 12) at tt_1v20_27c ramp_us=10 | met |
-| function | 5.892 dB (at least 4) at ss_1v08_m40c ramp_us=10; 3 values from 5.892 to 6.716 | met |
-| startup | 3.725 us (at most 20) at ss_1v08_m40c ramp_us=1; 6 values from 0.031 to 3.725 | met |
-| buffer_stability | 117.5607 deg (at least 60) at ff_1v32_105c temp=105; 6 values from 117.56 to 122.81 | met |
-| model_agreement | 0.0398 dB (at most 0.3) at ff_1v32_105c; 3 values from 0.0225 to 0.0398 | met |
+| gain_range | 12.5325 dB (at least 12) at ss_1v08_m40c temp=-40; 9 values from 12.5325 to 13.596 | met |
+| gain_law_error | 0.3255 dB (at most 0.5) at ss_1v08_m40c temp=-40; 9 values from 0.1209 to 0.3255 | met |
+| code16_gain | 0.1897 dB (at least -0.3, at most 0.3) at ss_1v08_m40c temp=27 vdd=1.32; 27 values from -0.1665 to 0.1897 | met |
+| gain_range_mismatch | 12.654 dB (at least 12) at tt_1v20_27c temp=-40 sample 1; 15 values from 12.654 to 13.4843 | met |
+| gain_law_error_mismatch | 0.3465 dB (at most 0.5) at tt_1v20_27c temp=-40 sample 3; 15 values from 0.0944 to 0.3465 | met |
+| code16_gain_mismatch | -0.2322 dB (at least -0.3, at most 0.3) at tt_1v20_27c temp=-40 vdd=1.08 sample 5; 30 values from -0.2322 to 0.0477 | met |
+| bandwidth | 480.67 MHz (at least 400) at ss_1v08_m40c temp=105; 6 values from 480.67 to 704.99 | met |
+| core_peaking | 0.639 dB (at most 1) at ss_1v08_m40c temp=105; 6 values from 0.189 to 0.639 | met |
+| thd | -45.16 dBc (at most -40) at ss_1v08_m40c; 3 values from -53.04 to -45.16 | met |
+| input_noise | 4.748 pA/rtHz (at most 15) at ff_1v32_105c; 3 values from 4.596 to 4.748 | met |
+| power | 0.1991 mW (at most 0.4) at tt_1v20_27c | met |
+| function_tt | 14.029 dB (at least 12) at tt_1v20_27c ramp_us=10 | met |
+| function | 5.819 dB (at least 4) at ss_1v08_m40c ramp_us=10; 3 values from 5.819 to 6.668 | met |
+| startup | 3.725 us (at most 20) at ss_1v08_m40c ramp_us=1; 6 values from 0.034 to 3.725 | met |
+| buffer_stability | 117.57193 deg (at least 60) at ff_1v32_105c temp=105; 6 values from 117.57193 to 122.81886 | met |
+| model_agreement | 0.0398 dB (at most 0.3) at ff_1v32_105c; 3 values from 0.0242 to 0.0398 | met |
 | logic_failures | 0 (at most 0) at tt_1v20_27c | met |
 | logic_checks | 8849 (at least 1000) at tt_1v20_27c | met |
 | reset_unknown | 0 (at most 0) at tt_1v20_27c | met |
@@ -70,16 +70,17 @@ The table below holds every row as the clean-clone CI run of commit 64c8310 meas
 | flow_setup_slack | 4.6193 ns (at least 0) at tt_1v20_27c | met |
 | flow_hold_slack | 0.1144 ns (at least 0) at tt_1v20_27c | met |
 | flow_derate | 5 % (at least 5) at tt_1v20_27c | met |
-| gain_range_mismatch_corners | 12.0957 dB (at least 12) at ss_1v08_m40c temp=-40 sample 1; 20 values from 12.096 to 13.998 | met |
-| gain_law_error_mismatch_corners | 0.3219 dB (at most 0.5) at ss_1v08_m40c temp=-40 sample 3; 20 values from 0.0938 to 0.3219 | met |
-| code16_gain_mismatch_corners | -0.2298 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=105 vdd=1.08 sample 2; 40 values from -0.2298 to 0.2261 | met |
-| code16_gain_offset | -0.2532 dB (at least -0.3, at most 0.3) at tt_1v20_27c temp=105 vdd=1.08; 12 values from -0.2532 to 0.0242 | met |
-| input_voltage | 0.8955 V (at most 0.9) at ss_1v08_m40c iin=4.2e-05 temp=105 sample 12; 20 values from 0.8543 to 0.8955 | met |
-| gain_range_iconst | 12.323 dB (at least 12) at ss_1v08_m40c iconst=9e-06 temp=-40; 12 values from 12.323 to 13.813 | met |
-| gain_law_error_iconst | 0.3223 dB (at most 0.5) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 0.1129 to 0.3223 | met |
-| gain_range_iin | 12.5583 dB (at least 12) at ss_1v08_m40c iin=3.6e-05 temp=-40; 12 values from 12.558 to 13.681 | met |
-| gain_law_error_iin | 0.3227 dB (at most 0.5) at ss_1v08_m40c iin=4.2e-05 temp=-40; 12 values from 0.0971 to 0.3227 | met |
-| bandwidth_iin | 402.6 MHz (at least 400) at ss_1v08_m40c iin=3.6e-05 temp=105; 12 values from 402.6 to 685.76 | met |
+| gain_range_mismatch_corners | 12.1951 dB (at least 12) at ss_1v08_m40c temp=-40 sample 3; 20 values from 12.1951 to 13.8309 | met |
+| gain_law_error_mismatch_corners | 0.3867 dB (at most 0.5) at ff_1v32_105c temp=-40 sample 3; 20 values from 0.1196 to 0.3867 | met |
+| code16_gain_mismatch_corners | -0.2363 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=-40 vdd=1.08 sample 1; 40 values from -0.2363 to 0.1163 | met |
+| code16_gain_offset | -0.1754 dB (at least -0.3, at most 0.3) at tt_1v20_27c temp=-40 vdd=1.08; 12 values from -0.1754 to 0.1133 | met |
+| input_voltage | 0.8999 V (at most 0.9) at ss_1v08_m40c iin=4.2e-05 temp=105 sample 12; 20 values from 0.8463 to 0.8999 | met |
+| gain_range_iconst | 12.5228 dB (at least 12) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 12.5228 to 13.6722 | met |
+| gain_law_error_iconst | 0.3384 dB (at most 0.5) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 0.105 to 0.3384 | met |
+| gain_range_iin | 12.4279 dB (at least 12) at ss_1v08_m40c iin=4.2e-05 temp=-40; 12 values from 12.4279 to 13.5552 | met |
+| gain_law_error_iin | 0.3329 dB (at most 0.5) at ss_1v08_m40c iin=4.2e-05 temp=-40; 12 values from 0.1118 to 0.3329 | met |
+| bandwidth_all_codes | 428.25 MHz (at least 400) at ss_1v08_m40c iin=3.6e-05 temp=105; 2 values from 428.25 to 489.28 | met |
+| bandwidth_iin | 446.18 MHz (at least 400) at ss_1v08_m40c iin=3.6e-05 temp=105; 12 values from 446.18 to 723.94 | met |
 
 The datasheet, `doc/datasheet.rst`, gives the operating conditions, the electrical characteristics with minimum, typical and maximum, the curves, the trim procedure, the control registers, the drawn cells and the verification state. The design notes (`doc/design_notes.rst`) hold the characterisation of the core, each design failure with its cause and fix and the recorded attempts, and `doc/design_review.rst` holds the reviews.
 
