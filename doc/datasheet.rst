@@ -153,7 +153,8 @@ bandwidth at ss and 105 C, where 36 uA gives 428.3 MHz at code 0, the
 narrowest code, and 446.2 MHz at code 31.  Its upper end keeps the input
 pin below the TIA's 0.90 V ceiling at ss, 1.08 V and 105 C over 20
 mismatch samples, where 42 uA reads 0.8999 V on sample 12, 0.1 mV below
-it (clean-clone CI run of commit 8cf1c2a; design notes, section 9).
+it (clean-clone CI run of commit 8cf1c2a, drawn cells extracted;
+design notes, section 9).
 
 4. Electrical characteristics
 =============================
@@ -964,7 +965,7 @@ named check to fail there.  Each was caught in the same run.
      - reset_unknown
 
 ``signoff/pending`` holds two items.  ``headroom-tc-ends``: ``make
-headroom`` finds MC1 7.2 mV below its saturation voltage at code 0 at ff
+headroom`` (commit 8cf1c2a, drawn cells extracted) finds MC1 7.2 mV below its saturation voltage at code 0 at ff
 and 105 C (41.3 mV below with TC = 0), and the DAC unit of bit 0 3.5 mV
 below at ss and 105 C with code 31 and TC = 15.  Three recorded attempts
 (design notes, section 5) found no room for both within VIN's 0.90 V

@@ -374,13 +374,15 @@ was checked with the bench named.
    * - With the cascode drawn and the two-unit sink, code 16 read
        -0.311 dB on mismatch sample 5 and -0.316 dB on the part with the
        planted M1/M2 offset at ff, 1.08 V and -40 C (clean-clone CI run
-       of commit 897fa8b).  A PTAT skew of two half units in place of
-       three read -0.303 dB on the offset part (``signoff sim`` of
-       ``code16_offset`` on a scratch copy).
+       of commit 897fa8b, drawn cells extracted).  A PTAT skew of two
+       half units in place of three read -0.303 dB on the offset part
+       (``signoff sim`` of ``code16_offset`` on a scratch copy, drawn
+       cells extracted).
      - The trim aimed with a fixed bow of 0.13 dB, but the bow follows
        the process: over the nominal part and 12 samples of a draw of
        their own at 27 C and 1.2 V it averaged 0.03 dB at ff and
-       0.23 dB at ss (``make bow-fit``), so every ff part left the trim
+       0.23 dB at ss (``make bow-fit``, drawn cells extracted), so every
+       ff part left the trim
        about 0.1 dB low.  The offset part's TC of 9 moved its bow to
        -0.07 dB, and it read -0.170 dB at 27 C and 1.2 V.
      - The trim takes the bow from the part's own curvature, the range's
@@ -394,7 +396,7 @@ was checked with the bench named.
        hour).
      - Each operating point took 529 Newton iterations and dynamic gmin
        stepping in the trim's session, against 32 before (``rusage`` of
-       a scratch copy of the deck).  The deep n-wells, new nodes held
+       scratch copies of the two decks, drawn cells extracted).  The deep n-wells, new nodes held
        only by their feeds' 58 to 88 kOhm, started from 0 V.
      - ``nodeset.inc`` and the model bench's core decks start both deep
        n-wells at 1.2 V.  The same point then took 35 iterations, and
@@ -1143,7 +1145,8 @@ mismatch sample 1, against 12.096 dB in the clean-clone CI run of commit
 64c8310, and the same run with the sink and RLS of commit 4f2c081 put
 back (everything else as in this design) read 12.100 dB.  With the
 trim's bow taken from the curvature (below), the clean-clone CI run of
-commit 8cf1c2a read 12.195 dB as the worst of those samples, on sample 3.
+commit 8cf1c2a (drawn cells extracted) read 12.195 dB as the worst of
+those samples, on sample 3.
 The trimmed range at ss -40 C is the subject of the yield work that
 follows.
 
@@ -1161,18 +1164,21 @@ corner (seed 2) that no sign-off row uses, and on the nominal parts, so
 the rows' own mismatch samples and the offset part were not among the
 parts it was fitted on; the nominal parts were.
 Over the fit's 39 parts the fixed bow erred by 0.091 dB rms and the
-curvature by 0.043 dB rms.  In the clean-clone CI run of commit 8cf1c2a
-the code-16 rows read -0.236 to 0.116 dB at ss and ff under mismatch and
+curvature by 0.043 dB rms (drawn cells extracted).  In the clean-clone
+CI run of commit 8cf1c2a, drawn cells extracted, the code-16 rows read -0.236 to 0.116 dB at ss and ff under mismatch and
 -0.175 to 0.113 dB with the planted offset.  The model's draws and the
 20 instances of ``make trim`` have not been run with it.
 
 Records against commit 4f2c081
 ------------------------------
 
-The clean-clone CI run of commit 8cf1c2a met every row.  The table below
-lists each row whose worst figure moved by more than a tenth of its
-margin from the clean-clone CI run of commit 64c8310, whose figures the
-README held for commit 4f2c081.
+The clean-clone CI run of commit 8cf1c2a met every row, with the quad,
+the DAC array, the buffer and the cascode cell extracted and the
+reference and the DAC's bias chain as schematics.  The table below lists
+each row whose worst figure moved by more than a tenth of its margin
+from the clean-clone CI run of commit 64c8310 (the same cells extracted
+but the cascode cell, a schematic then), whose figures the README held
+for commit 4f2c081.
 
 .. list-table::
    :header-rows: 1
@@ -1197,7 +1203,8 @@ README held for commit 4f2c081.
        moves its range at -40 C by 0.3 to 0.4 dB.  The larger current in
        M1 and M2 narrows the untrimmed range, and the nominal part at ss
        took TS = 7 where it took 6 (``signoff sim`` of ``gainlaw`` at ss
-       -40 C on the tree of commit 4f2c081: 12.32 dB).
+       -40 C on the tree of commit 4f2c081, its drawn cells extracted:
+       12.32 dB).
    * - ``gain_law_error``, ``gain_law_error_mismatch``,
        ``gain_law_error_mismatch_corners``
      - 0.300, 0.313 and 0.322 dB, now 0.326, 0.346 and 0.387 dB

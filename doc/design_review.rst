@@ -338,7 +338,7 @@ column come from ``signoff sim`` runs with the cascode cell extracted
        two-unit sink with an eleven-segment RLS that leaves M1 11% more
        current, and CD1 at 170 fF.  The lowest of five codes reads
        428.3 MHz at 36 uA and 489.3 MHz at 42 uA (clean-clone CI run of
-       commit 8cf1c2a).  The smaller sink moved code 16 at -40 C, and
+       commit 8cf1c2a, cascode extracted).  The smaller sink moved code 16 at -40 C, and
        the trim now takes its bow from the part's curvature.
      - ``bandwidth_all_codes`` at ss, 1.08 V and 105 C with 36 and
        42 uA; ``make bandwidth``; the code-16 rows and ``make bow-fit``

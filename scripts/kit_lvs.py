@@ -10,10 +10,10 @@
 # device between its metal and the well under it, and leaves the nBuLay
 # tub on a net of its own (it never joins the tub to the n-well ring), so
 # the reference carries the ties and puts each tub on a net of its own
-# too.  The connection of
-# DNW1 and DNW2 to the tubs is therefore not compared.  The wells of the
-# reference take their size from hamvari_top, so the deck's comparison of
-# their area and perimeter holds the drawn wells to the simulated ones.
+# too.  The connection of DNW1 and DNW2 to the tubs is therefore not
+# compared.  The wells of the reference take their size from hamvari_top,
+# so the deck's comparison of their area and perimeter holds the drawn
+# wells to the simulated ones.
 
 import os
 import pathlib

@@ -41,8 +41,11 @@ BOW_PER_TC    = 0.025
 # twelve mismatch samples of a draw of their own (seed 2) at each corner, at
 # 27 C and 1.2 V, on the design with the drawn cascode (doc/bow_fit.txt):
 # the bow at TC = 8 is BOW_FLAT less BOW_PER_CURVE times the range's
-# change per dB of code-16 shift.  The fixed bow read 0.10 dB low at ff
-# and 0.10 dB high at ss there, the curvature 0.03 dB either way.
+# change per dB of code-16 shift.  The constants are rounded from a first
+# run on the same draw (0.219 and 0.644); the recorded run reads 0.218
+# and 0.625, within the fit's 0.043 dB rms.  The fixed bow read 0.10 dB
+# low at ff and 0.10 dB high at ss there, the curvature 0.03 dB either
+# way.
 BOW_FLAT      = 0.22
 BOW_PER_CURVE = 0.64
 # A curvature outside this band (dB of range per dB of centre shift) is

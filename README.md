@@ -38,7 +38,7 @@ The table below lists the leaf cells. Each is one hand-written ngspice subcircui
 
 `cells/hamvari_top.spice` wires them together and is included by the benches. The gain and trim codes are held by `rtl/hamvari_ctrl.sv`, synthesisable SystemVerilog that the kit's stock OpenROAD flow implements (section 3).
 
-The behavioural model, `python/hamvari/model.py`, joins the DAC's binary law to the core's gain law exp(2 alpha VC) with its source division and bow, and adds the input loop's poles from a nodal admittance matrix, the distortion of the core's static transfer and the input noise from the .noise contributions. It takes every parameter from block runs of the transistors that the `model` bench makes at the same corner (design notes, section 7), and it agrees with the transistors within 0.024 to 0.040 dB at every code at the three corners.
+The behavioural model, `python/hamvari/model.py`, joins the DAC's binary law to the core's gain law exp(2 alpha VC) with its source division and bow, and adds the input loop's poles from a nodal admittance matrix, the distortion of the core's static transfer and the input noise from the .noise contributions. It takes every parameter from block runs of the transistors that the `model` bench makes at the same corner (design notes, section 7), and it agrees with the transistors within 0.024 to 0.040 dB at every code at the three corners (clean-clone CI run of commit 8cf1c2a, drawn cells extracted).
 
 ## 2 Results
 
