@@ -19,14 +19,18 @@ CONFIG    = "scripts/crossings.toml"
 RAMP_US   = 1
 
 # signoff refuses a parameter that a deck never uses, so tran runs apart.
-# The headroom deck probes devices by name, and an extracted cell's devices
-# are renumbered, so it runs on the schematic.
+# code16 runs at its rows' own supplies, temperatures and parameters, since
+# its drift to the ends of the ranges is what the crossings move; the other
+# benches run at the crossing's own supply and temperature.  The headroom
+# deck probes devices by name, and an extracted cell's devices are
+# renumbered, so it runs on the schematic.
 CALLS     = [
-    (["gainlaw", "code16", "ac", "stability"], {},                     []),
-    (["headroom"],                             {},                     ["--schematic"]),
-    (["tran"],                                 {"ramp_us": [RAMP_US]}, []),
+    (["gainlaw", "ac", "stability"], True,  {},                     []),
+    (["code16"],                     False, {},                     []),
+    (["headroom"],                   True,  {},                     ["--schematic"]),
+    (["tran"],                       True,  {"ramp_us": [RAMP_US]}, []),
 ]
-BENCHES   = [bench for benches, _, _ in CALLS for bench in benches]
+BENCHES   = [bench for benches, _, _, _ in CALLS for bench in benches]
 PINNED    = {"temp", "vdd", "ramp_us"}
 MAX_JOBS  = 6
 DEVICES   = ["mc1", "mc2", "dac"]
@@ -62,8 +66,9 @@ def headroom_margins(runs):
             for device in DEVICES}
 
 
-def row_lines(corner, values, rows):
-    """Worst value of every row on the benches, with its limit and verdict."""
+def row_lines(corner, values, rows, pinned=PINNED):
+    """Worst value of every row on the benches, with its limit and verdict;
+    the point leaves out the parameters that the call pinned."""
     lines = []
     for name, row in rows.items():
         bench = row.get("figure", "").split(".")[0]
@@ -76,7 +81,7 @@ def row_lines(corner, values, rows):
             raise StudyError(f"row {name} judges a statistic, which this table cannot show")
         low, high = row.get("min"), row.get("max")
         item = chosen[worst_of([v.value for v in chosen], low, high)]
-        where = " ".join([f"{key}={number:g}" for key, number in item.point if key not in PINNED]
+        where = " ".join([f"{key}={number:g}" for key, number in item.point if key not in pinned]
                          + [f"sample {item.sample}" if item.sample else "nominal"])
         verdict = "pass" if margin(item.value, low, high) >= 0 else "miss"
         if row.get("stretch"):
@@ -84,13 +89,13 @@ def row_lines(corner, values, rows):
         if row.get("corners"):
             verdict += f" (row set for {', '.join(row['corners'])})"
         lines.append(f"{corner:<18} {name:<32} {row['figure']:<28} "
-                     f"{bound_text(low, high):<14} {item.value:>9.3f}  {where:<20} {verdict}")
+                     f"{bound_text(low, high):<14} {item.value:>9.3f}  {where:<46} {verdict}")
     return lines
 
 
 def margin_lines(corner, margins):
     return [f"{corner:<18} {'(no row)':<32} {'headroom.' + device + '_margin_mv':<28} "
-            f"{'-':<14} {value:>9.1f}  {case:<20} -"
+            f"{'-':<14} {value:>9.1f}  {case:<46} -"
             for device, (value, case) in margins.items()]
 
 
@@ -101,7 +106,7 @@ def margin_lines(corner, margins):
 def report(command, corners, netlists, lines):
     header_corner = f"{'corner':<18} {'process':<8} {'res':<4} {'cap':<4} {'vdd':>5} {'temp':>5}"
     header_rows = (f"{'corner':<18} {'row':<32} {'figure':<28} {'limit':<14} "
-                   f"{'worst':>9}  {'where':<20} verdict")
+                   f"{'worst':>9}  {'where':<46} verdict")
     text = [
         f"Crossings by `{command}`; figures come from the schematic or extraction "
         f"as configured in signoff/hamvari.toml.",
@@ -110,8 +115,9 @@ def report(command, corners, netlists, lines):
         "1 Corners",
         "",
         "Each crossing takes the other passive setting against a MOS corner of the lock, "
-        "or a skewed MOS corner at typical passives. Every bench runs once at the "
-        f"corner's own supply and temperature, and tran ramps the supply in {RAMP_US} us.",
+        "or a skewed MOS corner at typical passives. code16 runs at its rows' own supplies, "
+        "temperatures and parameters, the other benches once at the corner's own supply "
+        f"and temperature, and tran ramps the supply in {RAMP_US} us.",
         "",
         header_corner,
     ]
@@ -162,14 +168,15 @@ def main(argv=None):
     started = time.monotonic()
 
     for name, corner in corners.items():
-        for benches, extra, options in CALLS:
-            sweep = {"temp": [corner["temp"]], "vdd": [corner["vdd"]], **extra}
+        for benches, pin, extra, options in CALLS:
+            sweep = {"temp": [corner["temp"]], "vdd": [corner["vdd"]]} if pin else {}
+            sweep.update(extra)
             folder = runs / f"{name}_{benches[0]}"
             print(f"{name} {' '.join(benches)}: ...", end="", flush=True)
             values, named, seconds = simulate(benches, name, sweep, args.samples, args.jobs,
                                               folder, config=CONFIG, options=options)
             print(f" {seconds:.0f} s", flush=True)
-            lines += row_lines(name, values, rows)
+            lines += row_lines(name, values, rows, set(sweep))
             if "headroom" in benches:
                 lines += margin_lines(name, headroom_margins(folder))
             if not options:

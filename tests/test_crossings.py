@@ -134,3 +134,10 @@ def test_statistic_row_fails():
 
 def test_other_corner_is_left_out():
     assert verdicts([value("bandwidth", 450.0, corner="sf_1v20_27c")]) == {}
+
+
+def test_unpinned_supply_and_temperature_are_named():
+    point = (("temp", -40.0), ("vdd", 1.08))
+    lines = crossings.row_lines(CORNER, [value("bandwidth", 405.0, point=point)], ROWS,
+                                pinned={"ramp_us"})
+    assert lines[0].split()[5:] == ["405.000", "temp=-40", "vdd=1.08", "nominal", "pass"]
