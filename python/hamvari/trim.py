@@ -37,17 +37,16 @@ BOW_PER_TC    = 0.025
 # the range's change per dB of centre shift grows.  For a law with a
 # constant curvature the two are set by the same second derivative; the
 # fit below holds the higher terms as well.  BOW_FLAT and BOW_PER_CURVE
-# were fitted by `make bow-fit` to the code-16 runs of the nominal part and
-# twelve mismatch samples of a draw of their own (seed 2) at each corner, at
-# 27 C and 1.2 V, on the design with the drawn cascode (doc/bow_fit.txt):
-# the bow at TC = 8 is BOW_FLAT less BOW_PER_CURVE times the range's
-# change per dB of code-16 shift.  The constants are rounded from a first
-# run on the same draw (0.219 and 0.644); the recorded run reads 0.218
-# and 0.625, within the fit's 0.043 dB rms.  The fixed bow read 0.10 dB
-# low at ff and 0.10 dB high at ss there, the curvature 0.03 dB either
-# way.
-BOW_FLAT      = 0.22
-BOW_PER_CURVE = 0.64
+# were fitted by `make bow-fit` (doc/bow_fit.txt) at 27 C and 1.2 V over
+# the three corners of the lock and the four crossings of process and
+# passives, on the nominal part at the ends and middle of the ICONST and
+# input-current windows and on twelve samples a corner of a draw of their
+# own (seed 2): the bow at TC = 8 is BOW_FLAT less BOW_PER_CURVE times the
+# range's change per dB of code-16 shift.  A fit on the lock's corners
+# alone read the bow 0.06 dB high on average at fast MOS with
+# high-resistance passives.
+BOW_FLAT      = 0.186
+BOW_PER_CURVE = 0.440
 # A curvature outside this band (dB of range per dB of centre shift) is
 # taken as a bad measurement, and the first-pass bow is used instead.
 CURVE_PLAUSIBLE = (-0.75, 1.0)
