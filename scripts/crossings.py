@@ -21,16 +21,14 @@ RAMP_US   = 1
 # signoff refuses a parameter that a deck never uses, so tran runs apart.
 # code16 runs at its rows' own supplies, temperatures and parameters, since
 # its drift to the ends of the ranges is what the crossings move; the other
-# benches run at the crossing's own supply and temperature.  The headroom
-# deck probes devices by name, and an extracted cell's devices are
-# renumbered, so it runs on the schematic.
+# benches run at the crossing's own supply and temperature.
 CALLS     = [
-    (["gainlaw", "ac", "stability"], True,  {},                     []),
-    (["code16"],                     False, {},                     []),
-    (["headroom"],                   True,  {},                     ["--schematic"]),
-    (["tran"],                       True,  {"ramp_us": [RAMP_US]}, []),
+    (["gainlaw", "ac", "stability"], True,  {}),
+    (["code16"],                     False, {}),
+    (["headroom"],                   True,  {}),
+    (["tran"],                       True,  {"ramp_us": [RAMP_US]}),
 ]
-BENCHES   = [bench for benches, _, _, _ in CALLS for bench in benches]
+BENCHES   = [bench for benches, _, _ in CALLS for bench in benches]
 PINNED    = {"temp", "vdd", "ramp_us"}
 MAX_JOBS  = 6
 DEVICES   = ["mc1", "mc2", "dac"]
@@ -46,7 +44,7 @@ MARGIN_LINE = re.compile(r"^(mc1|mc2|dac)_margin_(c0|c0tc|c31|c31tc)_mv = (-?[0-
 def headroom_margins(runs):
     """Smallest saturation margin of each device over the four cases, as
     {device: (mV, case)}, from the log of the one headroom run."""
-    logs = sorted((pathlib.Path(runs) / "spec" / "headroom").glob("*/run.log"))
+    logs = sorted((pathlib.Path(runs) / "spec" / "headroom").glob("*/command.log"))
     if len(logs) != 1:
         raise StudyError(f"expected one headroom run under {runs}, found {len(logs)}")
     found = {}
@@ -131,7 +129,7 @@ def report(command, corners, netlists, lines):
         "The table gives the worst figure of each row at each crossing, over the "
         "mismatch samples where the row has them. The headroom margins are VDS less "
         "VDS,sat in mV, the least of codes 0 and 31 with TC at mid-scale and at its ends, "
-        "and come from the schematic of every cell.",
+        "on the same netlists as the rows.",
         "",
         header_rows, *lines,
     ]
@@ -168,19 +166,18 @@ def main(argv=None):
     started = time.monotonic()
 
     for name, corner in corners.items():
-        for benches, pin, extra, options in CALLS:
+        for benches, pin, extra in CALLS:
             sweep = {"temp": [corner["temp"]], "vdd": [corner["vdd"]]} if pin else {}
             sweep.update(extra)
             folder = runs / f"{name}_{benches[0]}"
             print(f"{name} {' '.join(benches)}: ...", end="", flush=True)
             values, named, seconds = simulate(benches, name, sweep, args.samples, args.jobs,
-                                              folder, config=CONFIG, options=options)
+                                              folder, config=CONFIG)
             print(f" {seconds:.0f} s", flush=True)
             lines += row_lines(name, values, rows, set(sweep))
             if "headroom" in benches:
                 lines += margin_lines(name, headroom_margins(folder))
-            if not options:
-                netlists += [netlist_text(line) for line in named]
+            netlists += [netlist_text(line) for line in named]
 
     text = report(command, corners, netlists or ["(not named)"], lines)
     print()

@@ -28,7 +28,7 @@ def headroom_log(cases=CASES, skip=None):
 
 
 def write_run(folder, name, text):
-    path = Path(folder) / "spec" / "headroom" / name / "run.log"
+    path = Path(folder) / "spec" / "headroom" / name / "command.log"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 
