@@ -42,9 +42,7 @@ BOW_PER_TC    = 0.025
 # passives, on the nominal part at the ends and middle of the ICONST and
 # input-current windows and on twelve samples a corner of a draw of their
 # own (seed 2): the bow at TC = 8 is BOW_FLAT less BOW_PER_CURVE times the
-# range's change per dB of code-16 shift.  A fit on the lock's corners
-# alone read the bow 0.06 dB high on average at fast MOS with
-# high-resistance passives.
+# range's change per dB of code-16 shift.
 BOW_FLAT      = 0.186
 BOW_PER_CURVE = 0.440
 # A curvature outside this band (dB of range per dB of centre shift) is
