@@ -667,15 +667,17 @@ which serves both the transistors and the behavioural model.
    leaves TC at 8) and measure.
 5. Take the bow from the part's own curvature: the range's change between
    TC = 8 and the loaded TC, over the chord's shift at code 16, gives a
-   bow of 0.22 dB less 0.64 times that ratio.  Correct TC with the part's
-   own step and this bow.
+   bow of 0.186 dB less 0.44 times that ratio.  Correct TC with the
+   part's own step and this bow.
 
 The procedure takes four measurements at most.  The bow's line was fitted
-by ``make bow-fit`` (``doc/bow_fit.txt``) to the nominal part and twelve
-mismatch samples of a draw of their own at each corner, a draw that no
-sign-off row uses, at 27 C and 1.2 V with the drawn cells extracted.
-There it predicts the bow within 0.043 dB rms, where the fixed 0.13 dB of
-the earlier procedure was 0.10 dB high at ff and 0.10 dB low at ss.
+by ``make bow-fit`` (``doc/bow_fit.txt``, commit 73e57c0, drawn cells
+extracted) at 27 C and 1.2 V over the three corners of section 4 and the
+four crossings of MOS and passives (ss MOS with bcs passives, ff MOS with
+wcs passives, sf and fs), on the nominal part at ICONST of 9, 10 and
+11 uA against input currents of 36, 40 and 42 uA, and on twelve mismatch
+samples a corner of a draw that no sign-off row uses.  Over those 147
+parts it predicts the bow within 0.043 dB rms and 0.091 dB at worst.
 
 A code outside 0 to 15 is clamped and reported.  The trim codes that the
 20 fixed-seed mismatch instances of ``make trim`` took (``doc/trim.txt``,
@@ -964,14 +966,17 @@ named check to fail there.  Each was caught in the same run.
      - tc of hamvari_ctrl is left out of the reset
      - reset_unknown
 
-``signoff/pending`` holds two items.  ``headroom-tc-ends``: ``make
+``signoff/pending`` holds three items.  ``headroom-tc-ends``: ``make
 headroom`` (commit 8cf1c2a, drawn cells extracted) finds MC1 7.2 mV below its saturation voltage at code 0 at ff
 and 105 C (41.3 mV below with TC = 0), and the DAC unit of bit 0 3.5 mV
 below at ss and 105 C with code 31 and TC = 15.  Three recorded attempts
 (design notes, section 5) found no room for both within VIN's 0.90 V
 ceiling at ss and the bandwidth's cascode width, and no row fails there.
 ``cascode-well-lvs`` is the link from the deep n-wells to their tubs,
-which neither LVS checks (below).  The 600 MHz stretch row is missed, as
+which neither LVS checks (below).  ``crossing-range-ss-bcs``: at ss MOS
+with bcs passives, outside the lock's corners, ``make crossings``
+(commit a918d4e, drawn cells extracted) reads the gain range of mismatch
+sample 1 at 11.997 dB at -40 C, and no attempt has been made on it yet.  The 600 MHz stretch row is missed, as
 section 4 says.
 
 Some checks are not run, and they are listed here with their reasons.
@@ -989,12 +994,17 @@ Some checks are not run, and they are listed here with their reasons.
   the bare block it reports only the whole-chip density rules, and the
   flow's ``make lvs`` fails as installed.  The routed block's violations
   are read from the flow's own routing and timing reports.
+* Two synthetic cases of ``tests/test_trim.py`` on one strongly concave
+  part are listed misses, which pytest reports as expected failures.
+  That part's bow holds its value as TC moves, while the trim takes
+  0.025 dB a TC code off it, so at TC = 11 the trim aims 0.075 dB high,
+  and code 16 lands 0.132 dB from its aim against the 0.116 dB that the
+  cases allow.
 * Records too long for CI are make targets whose results are kept in
-  ``doc/``: ``make trim`` and ``make crossings`` (commit d429e13, no
-  instance or crossing missed a limit), ``make model`` (commit 8f01918,
-  block runs of 7f8f935), ``make plots`` (commit ae69a41), ``make
-  bandwidth`` and ``make bow-fit`` (commit d8330eb) and ``make
-  headroom`` (commit 8cf1c2a).
-  ``make trim``, ``make crossings``, ``make model`` and ``make plots``
-  were not run again with the cascode drawn or with the trim's bow taken
-  from the curvature.
+  ``doc/``: ``make trim`` (commit d429e13, no instance missed a limit),
+  ``make crossings`` (commit a918d4e, one miss, below), ``make model``
+  (commit 8f01918, block runs of 7f8f935), ``make plots`` (commit
+  ae69a41), ``make bandwidth`` (commit d8330eb), ``make bow-fit``
+  (commit 73e57c0) and ``make headroom`` (commit 8cf1c2a).  ``make
+  trim``, ``make model`` and ``make plots`` were not run again with the
+  cascode drawn or with the trim's bow taken from the curvature.

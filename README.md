@@ -120,8 +120,8 @@ Both make the Python packages that the project imports (numpy, pytest and klayou
 | `make kit-lvs` | the kit's own KLayout LVS of the cascode cell, which extracts the isolated wells, with their drawn size held to the simulated one (also part of `make check`) |
 | `make headroom` | the saturation margins of the cascodes and the DAC's top unit into `doc/headroom.txt` |
 | `make bandwidth` | the -3 dB frequency at codes 0, 8, 16, 24 and 31 at every corner, three temperatures and three input currents into `doc/bandwidth.txt` |
-| `make bow-fit` | the trim's bow against the part's own curvature, over the nominal part and 12 samples of a draw of their own at each corner, into `doc/bow_fit.txt` |
-| `make crossings` | the short benches at the crossings of process and passives into `doc/crossings.txt` |
+| `make bow-fit` | the trim's bow against the part's own curvature, at the three corners and the four crossings of process and passives, over the nominal part at the ends and middle of the ICONST and input-current windows and 12 samples of a draw of their own at each corner, into `doc/bow_fit.txt` |
+| `make crossings` | the short benches at the crossings of process and passives, with code 16 over the ends of supply, temperature, ICONST and input current, into `doc/crossings.txt` |
 | `make trim` | the production trim of 20 fixed-seed mismatch instances, rechecked at every corner, into `doc/trim.txt` |
 | `make plots` | the datasheet curves in `doc/` and their figures in `doc/curves.txt`, among them the supply sensitivity and the settling after a supply step (it adds matplotlib to the venv) |
 
