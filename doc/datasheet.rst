@@ -149,17 +149,17 @@ pin voltage has a row at its ceiling.  The part is trimmed at 27 C and
      - MHz
 
 The input-current window is set by two rows.  Its lower end holds the
-bandwidth at ss and 105 C, where 36 uA gives 428.3 MHz at code 0, the
-narrowest code, and 446.2 MHz at code 31.  Its upper end keeps the input
+bandwidth at ss and 105 C, where 36 uA gives 430.1 MHz at code 0, the
+narrowest code, and 444.3 MHz at code 31.  Its upper end keeps the input
 pin below the TIA's 0.90 V ceiling at ss, 1.08 V and 105 C over 20
 mismatch samples, where 42 uA reads 0.8999 V on sample 12, 0.1 mV below
-it (clean-clone CI run of commit 8cf1c2a, drawn cells extracted;
+it (clean-clone CI run of commit 8494cbc, drawn cells extracted;
 design notes, section 9).
 
 4. Electrical characteristics
 =============================
 
-The figures below come from the clean-clone CI run of commit 8cf1c2a
+The figures below come from the clean-clone CI run of commit 8494cbc
 (``signoff run signoff/hamvari.toml``), in which the quad, the DAC array,
 the buffer and the cascode cell were simulated from their extracted
 layouts, with the cascodes' isolated wells instanced one level up at
@@ -347,13 +347,13 @@ corner unless stated.
      - dB
    * - gain range
      - ICONST 9 and 11 uA, -40 and 105 C, each corner
-     - 12.52
-     - 13.67
+     - 12.47
+     - 13.70
      - at least 12
      - dB
    * - gain range
      - input current 36 and 42 uA, -40 and 105 C, each corner
-     - 12.43
+     - 12.40
      - 13.56
      - at least 12
      - dB
@@ -372,12 +372,12 @@ corner unless stated.
    * - gain-law error
      - ICONST 9 and 11 uA, -40 and 105 C, each corner
      - 0.105
-     - 0.338
+     - 0.334
      - at most 0.5
      - dB
    * - gain-law error
      - input current 36 and 42 uA, -40 and 105 C, each corner
-     - 0.112
+     - 0.099
      - 0.333
      - at most 0.5
      - dB
@@ -399,15 +399,23 @@ corner unless stated.
      - 0.113
      - -0.3 to 0.3
      - dB
+   * - code-16 gain
+     - ss MOS with bcs and ff MOS with wcs passives, ICONST 9 and 11 uA,
+       input current 36 and 42 uA, 1.08 and 1.32 V, -40 and 105 C
+       (``make crossings``, commit a918d4e)
+     - -0.235
+     - 0.135
+     - -0.3 to 0.3
+     - dB
    * - bandwidth at code 31, extracted
      - input current 36 and 42 uA, -40 and 105 C, each corner
-     - 446.2
+     - 444.3
      - 723.9
      - at least 400
      - MHz
    * - bandwidth, lowest of codes 0, 8, 16, 24 and 31, extracted
      - input current 36 and 42 uA, ss, 1.08 V, 105 C
-     - 428.3
+     - 430.1
      - 489.3
      - at least 400
      - MHz
@@ -872,7 +880,7 @@ space beside a wide Metal1 line is 0.570, 0.655 and 0.770 um against
 ``.ci/run`` draws the cells, runs the main job (``make``) and then ``make
 check``, which runs the pytest suite, the kit's own LVS of the cascode
 cell (``make kit-lvs``) and ``signoff run`` on each configuration in
-``signoff/``.  The verdicts of the clean-clone CI run of commit 8cf1c2a
+``signoff/``.  The verdicts of the clean-clone CI run of commit 8494cbc
 are listed in the table below.
 
 .. list-table::
@@ -908,12 +916,12 @@ are listed in the table below.
      - start-up of the reference alone, 1 planted fault
      - SIGNOFF PASS
 
-That run had the machine's 8 cores to itself and took 2019 s for the
+That run had the machine's 8 cores to itself and took 2095 s for the
 whole of ``.ci/run``, against the 30 minutes that CI aims at.  Its spec
-check took 1676 s and its planted faults 166 s.  The whole-circuit
+check took 1643 s and its planted faults 224 s.  The whole-circuit
 ``tran`` bench, with the registers in Icarus through ``d_cosim``, took
-the times in the table below, each in one ngspice thread beside the
-other runs.
+the times in the table below (from each run folder's first and last
+file), each in one ngspice thread beside the other runs.
 
 .. list-table::
    :header-rows: 1
@@ -924,13 +932,13 @@ other runs.
      - ss_1v08_m40c (s)
      - ff_1v32_105c (s)
    * - 1 us
-     - 350
-     - 361
-     - 331
+     - 332
+     - 349
+     - 298
    * - 10 us
-     - 358
-     - 360
-     - 329
+     - 344
+     - 371
+     - 345
 
 The clean-clone CI run of commit 4f2c081, before the cascode cell was
 drawn, took 1760 s, and that of commit 60fe5d6 took 1590 s with
@@ -976,7 +984,8 @@ ceiling at ss and the bandwidth's cascode width, and no row fails there.
 which neither LVS checks (below).  ``crossing-range-ss-bcs``: at ss MOS
 with bcs passives, outside the lock's corners, ``make crossings``
 (commit a918d4e, drawn cells extracted) reads the gain range of mismatch
-sample 1 at 11.997 dB at -40 C, and no attempt has been made on it yet.  The 600 MHz stretch row is missed, as
+sample 1 at 11.997 dB at -40 C, and no attempt has been made on it
+yet.  The 600 MHz stretch row is missed, as
 section 4 says.
 
 Some checks are not run, and they are listed here with their reasons.
@@ -1002,7 +1011,8 @@ Some checks are not run, and they are listed here with their reasons.
   cases allow.
 * Records too long for CI are make targets whose results are kept in
   ``doc/``: ``make trim`` (commit d429e13, no instance missed a limit),
-  ``make crossings`` (commit a918d4e, one miss, below), ``make model``
+  ``make crossings`` (commit a918d4e, one miss, listed above), ``make
+  model``
   (commit 8f01918, block runs of 7f8f935), ``make plots`` (commit
   ae69a41), ``make bandwidth`` (commit d8330eb), ``make bow-fit``
   (commit 73e57c0) and ``make headroom`` (commit 8cf1c2a).  ``make

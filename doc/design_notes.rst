@@ -411,8 +411,8 @@ was checked with the bench named.
    * - Code 16 after trim read -0.344 dB at ff MOS with wcs passives,
        1.08 V and -40 C, with ICONST at 11 uA and 36 uA into the input
        (``code16_gain_crossings``, ``signoff sim`` of ``code16`` at both
-       crossings on commit d1f0358, drawn cells extracted).  Two of its
-       32 points missed.
+       crossings on the tree of commit d1f0358, drawn cells extracted).
+       Two of its 32 points missed.
      - The part left the trim 0.22 dB low at 27 C and 1.2 V.  Its
        curvature (-0.12) lay below any that the bow's line had been
        fitted on, the lock's corners at nominal ICONST and input
@@ -425,6 +425,10 @@ was checked with the bench named.
        the ICONST and input-current windows (section 9).  The row then
        read -0.235 dB at worst (``make crossings`` on commit a918d4e).  The
        other code-16 rows and ``input_voltage`` kept their worst figures.
+       Rows at the ends of ICONST and the input current moved where a
+       part's TC changed: ``gain_range_iconst`` from 12.523 to 12.472 dB,
+       ``gain_range_iin`` from 12.428 to 12.403 dB and ``bandwidth_iin``
+       from 446.2 to 444.3 MHz (clean-clone CI run of commit 8494cbc).
        Aiming code 16 at +0.03 dB as well, the middle of its window, met
        the row with 0.09 dB to spare but moved mismatch sample 12 at ss,
        105 C and 42 uA from TC = 9 to 10, and its input to 0.901 V at
@@ -1203,7 +1207,9 @@ extracted).  It predicts their bow within 0.043 dB rms and 0.091 dB at
 worst.  The rows' own mismatch samples and the offset part were not
 among the parts it was fitted on.  The nominal parts were, and with them
 the parts of ``code16_gain_crossings``, so that row is not held out.
-CI_FIGURES_OF_THE_BOW
+In the clean-clone CI run of commit 8494cbc, drawn cells extracted, the
+code-16 rows read -0.236 to 0.116 dB at ss and ff under mismatch and
+-0.175 to 0.113 dB with the planted offset.
 The model's draws and the 20 instances of ``make trim`` have not been
 run with it.
 
@@ -1286,4 +1292,6 @@ after-trim runs at ss and ff still take gmin stepping at most codes (the
 32 codes of a ``gainlaw`` run took 126 s at ss -40 C against 30 s at tt
 27 C), and starting points for every node of the reference and the DAC's
 bias chain from a solved operating point removed it at one code but were
-not carried into the benches.
+not carried into the benches.  The clean-clone CI run of commit 8494cbc,
+after the trim's bow line was refitted, took 2095 s, with 1643 s for the
+spec check and 224 s for the planted faults.

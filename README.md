@@ -38,11 +38,11 @@ The table below lists the leaf cells. Each is one hand-written ngspice subcircui
 
 `cells/hamvari_top.spice` wires them together and is included by the benches. The gain and trim codes are held by `rtl/hamvari_ctrl.sv`, synthesisable SystemVerilog that the kit's stock OpenROAD flow implements (section 3).
 
-The behavioural model, `python/hamvari/model.py`, joins the DAC's binary law to the core's gain law exp(2 alpha VC) with its source division and bow, and adds the input loop's poles from a nodal admittance matrix, the distortion of the core's static transfer and the input noise from the .noise contributions. It takes every parameter from block runs of the transistors that the `model` bench makes at the same corner (design notes, section 7), and it agrees with the transistors within 0.024 to 0.040 dB at every code at the three corners (clean-clone CI run of commit 8cf1c2a, drawn cells extracted).
+The behavioural model, `python/hamvari/model.py`, joins the DAC's binary law to the core's gain law exp(2 alpha VC) with its source division and bow, and adds the input loop's poles from a nodal admittance matrix, the distortion of the core's static transfer and the input noise from the .noise contributions. It takes every parameter from block runs of the transistors that the `model` bench makes at the same corner (design notes, section 7), and it agrees with the transistors within 0.024 to 0.040 dB at every code at the three corners (clean-clone CI run of commit 8494cbc, drawn cells extracted).
 
 ## 2 Results
 
-The table below holds every row as the clean-clone CI run of commit 8cf1c2a measured it (`signoff run signoff/hamvari.toml`). The quad, the DAC array, the buffer and the cascode cell were simulated from their extracted layouts, with the cascodes' isolated wells instanced one level up at their drawn size, and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows from `gain_range_mismatch_corners` on are the project's own. Every row is met, and `signoff run` ends with SIGNOFF PASS on each configuration, `hamvari_cascode` among them. `input_voltage` is met with 0.1 mV to spare, on one mismatch sample at ss, 105 C and 42 uA (design notes, section 9). `signoff/pending` holds two items of the project's own: the saturation margins at the ends of the trim codes that `make headroom` shows, where no row fails, and the link from the deep n-wells to their tubs, which neither LVS checks (datasheet, section 8). Of the two stretch rows, the untrimmed code-16 sigma is met (0.290 dB against 0.3 dB, 20 samples at tt) and the bandwidth misses, as the plan expected (480.7 MHz against 600 MHz). In that run `.ci/run` took 2019 s on 8 cores with the cores to itself, of which the spec check took 1676 s and the planted faults 166 s, and each run of the whole-circuit `tran` bench took 329 to 361 s. The clean-clone CI run of commit 4f2c081, before the cascode was drawn, took 1760 s, and the 30-minute aim is now missed by 3.6 min (design notes, section 9).
+The table below holds every row as the clean-clone CI run of commit 8494cbc measured it (`signoff run signoff/hamvari.toml`). The quad, the DAC array, the buffer and the cascode cell were simulated from their extracted layouts, with the cascodes' isolated wells instanced one level up at their drawn size, and the other cells from their schematics with the kit's wire loads. After-trim rows run the production trim at 27 C and 1.2 V on the same process and mismatch draw first. The rows from `gain_range_mismatch_corners` on are the project's own. Every row is met, and `signoff run` ends with SIGNOFF PASS on each configuration, `hamvari_cascode` among them. `input_voltage` is met with 0.1 mV to spare, on one mismatch sample at ss, 105 C and 42 uA (design notes, section 9). `signoff/pending` holds three items of the project's own: the saturation margins at the ends of the trim codes that `make headroom` shows, where no row fails, the link from the deep n-wells to their tubs, which neither LVS checks, and the gain range of one mismatch sample at the crossing of ss MOS with bcs passives, 11.997 dB at -40 C in `make crossings` (datasheet, section 8). Of the two stretch rows, the untrimmed code-16 sigma is met (0.290 dB against 0.3 dB, 20 samples at tt) and the bandwidth misses, as the plan expected (480.7 MHz against 600 MHz). In that run `.ci/run` took 2095 s on 8 cores with the cores to itself, of which the spec check took 1643 s and the planted faults 224 s, and each run of the whole-circuit `tran` bench took 298 to 371 s. The clean-clone CI run of commit 4f2c081, before the cascode was drawn, took 1760 s, and the 30-minute aim is now missed by 4.9 min (design notes, section 9).
 
 | Row | Worst figure and where | Verdict |
 |---|---|---|
@@ -75,12 +75,12 @@ The table below holds every row as the clean-clone CI run of commit 8cf1c2a meas
 | code16_gain_mismatch_corners | -0.2363 dB (at least -0.3, at most 0.3) at ff_1v32_105c temp=-40 vdd=1.08 sample 1; 40 values from -0.2363 to 0.1163 | met |
 | code16_gain_offset | -0.1754 dB (at least -0.3, at most 0.3) at tt_1v20_27c temp=-40 vdd=1.08; 12 values from -0.1754 to 0.1133 | met |
 | input_voltage | 0.8999 V (at most 0.9) at ss_1v08_m40c iin=4.2e-05 temp=105 sample 12; 20 values from 0.8463 to 0.8999 | met |
-| gain_range_iconst | 12.5228 dB (at least 12) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 12.5228 to 13.6722 | met |
-| gain_law_error_iconst | 0.3384 dB (at most 0.5) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 0.105 to 0.3384 | met |
-| gain_range_iin | 12.4279 dB (at least 12) at ss_1v08_m40c iin=4.2e-05 temp=-40; 12 values from 12.4279 to 13.5552 | met |
-| gain_law_error_iin | 0.3329 dB (at most 0.5) at ss_1v08_m40c iin=4.2e-05 temp=-40; 12 values from 0.1118 to 0.3329 | met |
-| bandwidth_all_codes | 428.25 MHz (at least 400) at ss_1v08_m40c iin=3.6e-05 temp=105; 2 values from 428.25 to 489.28 | met |
-| bandwidth_iin | 446.18 MHz (at least 400) at ss_1v08_m40c iin=3.6e-05 temp=105; 12 values from 446.18 to 723.94 | met |
+| gain_range_iconst | 12.4715 dB (at least 12) at ss_1v08_m40c iconst=1.1e-05 temp=-40; 12 values from 12.472 to 13.699 | met |
+| gain_law_error_iconst | 0.3342 dB (at most 0.5) at ff_1v32_105c iconst=1.1e-05 temp=-40; 12 values from 0.105 to 0.3342 | met |
+| gain_range_iin | 12.4026 dB (at least 12) at ss_1v08_m40c iin=3.6e-05 temp=-40; 12 values from 12.403 to 13.555 | met |
+| gain_law_error_iin | 0.3329 dB (at most 0.5) at ss_1v08_m40c iin=4.2e-05 temp=-40; 12 values from 0.0992 to 0.3329 | met |
+| bandwidth_all_codes | 430.05 MHz (at least 400) at ss_1v08_m40c iin=3.6e-05 temp=105; 2 values from 430.05 to 489.28 | met |
+| bandwidth_iin | 444.25 MHz (at least 400) at ss_1v08_m40c iin=3.6e-05 temp=105; 12 values from 444.25 to 723.94 | met |
 
 The datasheet, `doc/datasheet.rst`, gives the operating conditions, the electrical characteristics with minimum, typical and maximum, the curves, the trim procedure, the control registers, the drawn cells and the verification state. The design notes (`doc/design_notes.rst`) hold the characterisation of the core, each design failure with its cause and fix and the recorded attempts, and `doc/design_review.rst` holds the reviews.
 
