@@ -402,7 +402,7 @@ corner unless stated.
    * - code-16 gain
      - ss MOS with bcs and ff MOS with wcs passives, ICONST 9 and 11 uA,
        input current 36 and 42 uA, 1.08 and 1.32 V, -40 and 105 C
-       (``make crossings``, commit a918d4e)
+       (``make crossings``, commit a918d4e, drawn cells extracted)
      - -0.235
      - 0.135
      - -0.3 to 0.3

@@ -372,9 +372,9 @@ column come from ``signoff sim`` runs with the cascode cell extracted
      - every after-trim row, ``startup`` and ``model_agreement`` with the
        cascode cell extracted; pytest cases on an extracted cascode
    * - R23
-     - Code 16 after trim reads -0.344 dB at ff MOS, wcs passives,
-       1.08 V, -40 C, ICONST 11 uA, 36 uA in.
+     - Trimmed code 16 reads -0.344 dB at ff MOS, wcs passives, 1.08 V,
+       -40 C, 11 uA ICONST, 36 uA in.
      - moderate
-     - Bow line refitted over the crossings and window ends:
-       -0.235 dB at worst.
-     - ``code16_gain_crossings`` (``make crossings``)
+     - Bow line refitted over crossings and window ends: -0.235 dB.
+     - ``code16_gain_crossings`` (``make crossings``, commit a918d4e,
+       extracted)

@@ -105,12 +105,11 @@ def point(folder):
 
 def main():
     run_of = record.stamp("bow_fit")
-    folders = run("nominal", ICONST, IIN, 0) + run("samples", ICONST[1:2], IIN[1:2], SAMPLES)
-    rows = []
-    for folder in folders:
-        corner, part = label(folder)
-        if part.startswith("sample") or folder.parent.parent.parent.name == "nominal":
-            rows.append((corner, part, *point(folder)))
+    # the sample run repeats the nominal part at 10 and 40 uA, which the
+    # nominal run already holds
+    samples = [folder for folder in run("samples", ICONST[1:2], IIN[1:2], SAMPLES)
+               if label(folder)[1].startswith("sample")]
+    rows = [(*label(folder), *point(folder)) for folder in run("nominal", ICONST, IIN, 0) + samples]
     rows.sort(key=lambda row: (CORNERS.index(row[0]), row[1].startswith("sample"), row[1]))
 
     curve = np.array([row[2] for row in rows])
