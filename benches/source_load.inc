@@ -1,9 +1,10 @@
 * =============================================================================
 * source_load.inc   TIA source, ICONST source and slicer load
 * =============================================================================
-* The deck supplies VDD and IIN (the TIA's current into IN).  The TIA's
-* 20 kOhm return goes to a node held at the nominal input voltage, because
-* a return to ground would take the bias.
+* The deck supplies VDD and IIN, the TIA's Norton current from vtia into
+* IN.  The TIA's 20 kOhm and 50 fF return to vtia, held at 0.78 V near the
+* nominal input voltage, because a return to ground would take the bias;
+* IN receives IIN less (V(IN) - 0.78 V)/20 kOhm.
 
 * TIA
 VTIA    vtia   0    0.78

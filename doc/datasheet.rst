@@ -112,12 +112,13 @@ pin voltage has a row at its ceiling.  The part is trimmed at 27 C and
      - 27
      - 105
      - C
-   * - ICONST, from a source of 1 MOhm and 100 fF
+   * - ICONST, a Norton current from 1 MOhm and 100 fF to VSS
      - 9
      - 10
      - 11
      - uA
-   * - DC input current from the TIA
+   * - DC input current from the TIA (a Norton current, with the 20 kOhm
+       and 50 fF returned to 0.78 V)
      - 36
      - 40
      - 42
@@ -152,9 +153,11 @@ The input-current window is set by two rows.  Its lower end holds the
 bandwidth at ss and 105 C, where 36 uA gives 430.1 MHz at code 0, the
 narrowest code, and 444.3 MHz at code 31.  Its upper end keeps the input
 pin below the TIA's 0.90 V ceiling at ss, 1.08 V and 105 C over 20
-mismatch samples, where 42 uA reads 0.8999 V on sample 12, 0.1 mV below
-it (clean-clone CI run of commit 8494cbc, drawn cells extracted;
-design notes, section 9).
+mismatch samples, where a Norton current of 42 uA reads 0.8999 V on
+sample 12, 0.1 mV below it (clean-clone CI run of commit 8494cbc, drawn
+cells extracted; design notes, section 9).  A TIA that holds 42 uA into
+IN instead puts IN above 0.90 V on some mismatch samples at ss, 1.08 V
+and 105 C.
 
 4. Electrical characteristics
 =============================
@@ -321,7 +324,9 @@ The typical start-up figure is the 1 us ramp's.
 
 The same rows under mismatch and at the ends of the operating window are
 listed in the table below.  Mismatch rows use fixed seeds, five samples a
-corner unless stated.
+corner unless stated.  They bound those samples only.  No trimmed yield
+is stated, and trimmed parts outside them fail the code-16 row at 1.08 V
+and -40 C at tt and ff.
 
 .. list-table::
    :header-rows: 1

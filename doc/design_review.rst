@@ -378,3 +378,10 @@ column come from ``signoff sim`` runs with the cascode cell extracted
      - Bow line refitted over crossings and window ends: -0.235 dB.
      - ``code16_gain_crossings`` (``make crossings``, commit a918d4e,
        extracted)
+   * - R24
+     - Section 3 left the sources' DC returns unstated, and the mismatch
+       table read as bounds of every trimmed part.
+     - minor
+     - Returns named as Norton sources; the table bounds its fixed samples
+       only.
+     - datasheet, sections 3 and 4; README, section 4

@@ -125,6 +125,6 @@ Both make the Python packages that the project imports (numpy, pytest and klayou
 | `make trim` | the production trim of 20 fixed-seed mismatch instances, rechecked at every corner, into `doc/trim.txt` |
 | `make plots` | the datasheet curves in `doc/` and their figures in `doc/curves.txt`, among them the supply sensitivity and the settling after a supply step (it adds matplotlib to the venv) |
 
-ICONST must be 10 uA within 10%, and the TIA's DC current 36 to 42 uA (datasheet, section 3). The part is trimmed at its own ICONST and input current.
+ICONST must be 10 uA within 10%, a Norton current from 1 MOhm and 100 fF to VSS, and the TIA's DC current 36 to 42 uA, a Norton current whose 20 kOhm and 50 fF return to 0.78 V (datasheet, section 3). The part is trimmed at its own ICONST and input current.
 
 The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog, KLayout with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, Python 3 with numpy, GNU make and the sign-off command `signoff`. `.ci/run` installs GNU time and the system Python's yaml, which the flow's own scripts call, with apt when they are missing. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
