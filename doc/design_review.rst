@@ -311,9 +311,11 @@ The drawn core was reviewed again before the cascode cell was drawn,
 because its isolated wells, its capacitor plates and the benches' probes
 all change once every row simulates its extraction.  The failing cases
 below are the review's hand computations and a ``signoff sim`` run of the
-``ac`` bench at five codes on commit 4f2c081.  The figures in the fix
-column come from ``signoff sim`` runs with the cascode cell extracted
-(design notes, section 9).
+``ac`` bench at five codes on commit 4f2c081, except R23's, which is a
+``signoff sim`` run of the ``code16`` bench on commit d1f0358 with the
+drawn cells extracted.  The figures in the fix column come from
+``signoff sim`` runs with the cascode cell extracted (design notes,
+section 9), and R23's from its ``make crossings`` run.
 
 .. list-table::
    :header-rows: 1
